@@ -1,0 +1,54 @@
+# LOVAR build and checks
+
+CELLS := lovar_bias lovar_ea lovar_dynamic_bias lovar_pass lovar_divider
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CORNER ?= tt
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists schematics check-schematics sim test breakup signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# schematics are typed out from the hand-written sources and committed
+schematics: $(SCHEMATICS)
+
+xschem/%.sch: xschem/source/%.spice xschem/schematic.tcl
+	tclsh xschem/schematic.tcl $< xschem
+
+check-schematics:
+	@mkdir -p build/schematics
+	@for cell in $(CELLS); do \
+	  tclsh xschem/schematic.tcl xschem/source/$$cell.spice build/schematics || exit 1; \
+	  cmp -s build/schematics/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch is stale: make schematics"; exit 1; }; \
+	done
+	@echo "schematics match their sources"
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; exit 1; }
+
+# whole regulator at one corner, with start-up and load-step plots
+sim: netlists
+	tclsh benches/study/run.tcl benches/startup.sp $(CORNER) build/sim/$(CORNER)/startup 'wrdata=v(VOUT_EN),v(VOUT_RAMP)'
+	tclsh benches/study/run.tcl benches/loadstep.sp $(CORNER) build/sim/$(CORNER)/loadstep 'wrdata=v(VOUT),v(xdut.xpass.large_on)'
+	tclsh doc/plots.tcl build/sim/$(CORNER) doc
+
+breakup: netlists
+	tclsh benches/study/breakup.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: netlists check-schematics
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
