@@ -9,7 +9,7 @@ lovar accuracy after trim: 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA
 .param vin_a={sweep*1.8 + (1 - sweep)*vin_start}
 .param vin_b={sweep*2.5 + (1 - sweep)*vin_start}
 .param vin_c={sweep*3.3 + (1 - sweep)*vin_start}
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 * each supply of the sweep holds 0, 1 and 20 mA for 15 us
 vin VIN 0 pwl(0 0 1u {vin_start} 40u {vin_start} 40.1u {vin_a} 85u {vin_a} 85.1u {vin_b} 130u {vin_b}
@@ -55,12 +55,12 @@ alterparam trimming = 1
 alterparam vin_start = 2.5
 reset
 option temp=27
-tran 50n 232u uic
+tran 50n 168u uic
 let trim_code = 16
 let best = 1
 let c = 0
 while c < 32
-  let t_read = 40e-6 + c*6e-6 + 4.5e-6
+  let t_read = 40e-6 + c*4e-6 + 2.8e-6
   let t_end = t_read + 1e-6
   meas tran level avg v(VOUT) from=$&t_read to=$&t_end
   if abs(level - 1.2) < best
@@ -76,8 +76,8 @@ alterparam trimming = 0
 alterparam sweep = 1
 alterparam code = $&trim_code
 reset
-let vout_max_v = 0
-let vout_min_v = 10
+set vout_max = 0
+set vout_min = 10
 foreach temperature -40 27 105
   option temp=$temperature
   tran 50n 175u uic
@@ -85,15 +85,15 @@ foreach temperature -40 27 105
     let t_end = $t_read*1e-6
     let t_begin = t_end - 3e-6
     meas tran level avg v(VOUT) from=$&t_begin to=$&t_end
-    if level > vout_max_v
-      let vout_max_v = level
+    if level > $vout_max
+      set vout_max = "$&level"
     end
-    if level < vout_min_v
-      let vout_min_v = level
+    if level < $vout_min
+      set vout_min = "$&level"
     end
   end
 end
-echo "vout_max_v = $&vout_max_v"
-echo "vout_min_v = $&vout_min_v"
+echo "vout_max_v = $vout_max"
+echo "vout_min_v = $vout_min"
 .endc
 .end

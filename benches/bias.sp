@@ -1,6 +1,6 @@
 lovar_bias alone: start-up from VIN and EN, power-down, DVDD absent and late
 .include spice/lovar.spice
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 * supplies and pins
 * VIN ramps up at 0 and again at 100 us. DVDD is lost at 88 us and returns at 150 us, 50 us after

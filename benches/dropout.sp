@@ -3,7 +3,7 @@ lovar dropout at 20 mA: VIN ramped down slowly from 1.8 V
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 * 1.8 V while the regulator starts and settles, then down to 1.2 V over 150 us
 vin VIN 0 pwl(0 0 1u 1.8 60u 1.8 210u 1.2)

@@ -3,7 +3,7 @@ lovar handover: slow load ramp through switch-in and back
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -19,15 +19,15 @@ iload 0 load_control pwl(0 30u 60u 30u 160u 300u 260u 30u 280u 30u)
 .control
 save v(VOUT) v(VIN) v(xdut.xpass.large_on)
 tran 20n 280u uic
-let half = v(VIN)[0]/2
-let sign_now = v(xdut.xpass.large_on) > half
+let half = v(VIN)[length(time)-1]/2
+let large_on = v(xdut.xpass.large_on)
 let tv = time
 let changes = 0
-let n = length(sign_now)
+let n = length(large_on)
 let i = 1
 while i < n
   if tv[i] > 55e-6
-    if sign_now[i] <> sign_now[i-1]
+    if (large_on[i] - half)*(large_on[i-1] - half) < 0
       let changes = changes + 1
     end
   end

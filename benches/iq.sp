@@ -3,7 +3,7 @@ lovar quiescent current at zero load, enabled and settled
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})

@@ -3,7 +3,7 @@ lovar load steps with 1 us edges: 0-1-0, 1-20-1 and 0-20-0 mA
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -19,7 +19,7 @@ iload 0 load_control pwl(0 0 60u 0 61u 0.1m 91u 0.1m 92u 0 122u 0 123u 0.1m 153u
 + 184u 2m 185u 0.1m 215u 0.1m 216u 0 246u 0 247u 2m 277u 2m 278u 0)
 
 .control
-save v(VOUT) v(VIN) v(xdut.xpass.large_on)
+save v(VOUT) v(VIN) v(xdut.xpass.large_on) @n.xdut.xea.xmnc2.nsg13_hv_nmos[ids]
 tran 20n 308u uic
 
 * deviation after each edge from the level just before it
@@ -43,9 +43,27 @@ foreach name 0to1_mv 1to0_mv 0to1_again_mv 1to20_mv 20to1_mv 1to0_again_mv 0to20
 end
 echo "dev_max_mv = $&dev_max_mv"
 
+* ea cascode branch at the end of every dwell (0, 1, 0, 1, 20, 1, 0 and 20 mA), over its no-load value
+let branch = @n.xdut.xea.xmnc2.nsg13_hv_nmos[ids]
+meas tran branch_noload find branch at=59u
+let branch_min = branch_noload
+foreach t_read 90 121 152 183 214 245 276
+  let t_at = $t_read*1e-6
+  meas tran branch_level find branch at=$&t_at
+  if branch_level < branch_min
+    let branch_min = branch_level
+  end
+end
+let branch_noload_ua = branch_noload*1e6
+let branch_min_ua = branch_min*1e6
+let branch_ratio = branch_min/branch_noload
+echo "branch_noload_ua = $&branch_noload_ua"
+echo "branch_min_ua = $&branch_min_ua"
+echo "branch_ratio = $&branch_ratio"
+
 * handover time on the 0 to 20 mA edge: from the load at 1.2 mA to large_on at half VIN
 let t_cross = 246e-6 + 1e-6*(1.2/20)
-let half = v(VIN)[0]/2
+let half = v(VIN)[length(time)-1]/2
 meas tran t_on when v(xdut.xpass.large_on)=$&half rise=1 from=246u
 let t_handover_ns = (t_on - t_cross)*1e9
 echo "t_handover_ns = $&t_handover_ns"

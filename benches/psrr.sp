@@ -5,7 +5,7 @@ lovar supply rejection at 10 kHz, zero load and 20 mA
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vsupply supply 0 pwl(0 0 1u {vdd})
 vripple VIN supply sin(0 50m 10k 60u)
@@ -27,8 +27,8 @@ xload_1 VOUT_1 load_1 load_sink
 .control
 save v(VIN) v(VOUT_0) v(VOUT_1) v(x1.xpass.large_on)
 tran 50n 260u uic
-meas tran state_full find v(x1.xpass.large_on) at=255u
-let state_full = state_full/v(VIN)[length(time)-1]
+meas tran level_full find v(x1.xpass.large_on) at=255u
+let state_full = level_full/v(VIN)[length(time)-1]
 echo "state_full = $&state_full"
 let phase = 2*pi*10k*(time - 60u)
 let s_in = v(VIN)*sin(phase)

@@ -6,7 +6,7 @@ lovar ringing: closed-loop steps of 5% of the load with 100 ns edges at each sta
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16 measure=0 i_small=100u i_large=100u
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -72,12 +72,12 @@ let tv = time
 let n = length(tv)
 foreach k 0 1 2 3
   let zeta_$k = 1
-  let slope = deriv(v(x$k.VOUT))
+  let slope = deriv(v(x{$k}.VOUT))
   foreach edge 100 120
     let t0 = $edge*1e-6
     let t1 = t0 + 18e-6
-    meas tran final avg v(x$k.VOUT) from=$&t1 to=$&t1+1e-6
-    let d = v(x$k.VOUT) - final
+    meas tran final avg v(x{$k}.VOUT) from=$&t1 to=$&t1+1e-6
+    let d = v(x{$k}.VOUT) - final
     let peaks = 0
     let p1 = 0
     let p2 = 0

@@ -11,7 +11,7 @@ lovar loop stability: outer loop at feedback and inner loop through cb, at four 
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16 measure=0 i_small=100u i_large=100u
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -71,14 +71,14 @@ reset
 
 save v(VIN) v(pulse_current)
 foreach k 0 1 2 3
-  save v(x$k.DIV) v(x$k.EA) v(x$k.VOUT) v(x$k.CB) v(x$k.xreg.xpass.large_on) i(e.x$k.einner)
+  save v(x{$k}.DIV) v(x{$k}.EA) v(x{$k}.VOUT) v(x{$k}.CB) v(x{$k}.xreg.xpass.large_on) i(e.x{$k}.einner)
 end
-tran 5n 175u uic
+tran 5n 175u 0 20n uic
 
 * state of each copy just before the probes
 let half = v(VIN)[length(time)-1]/2
 foreach k 0 1 2 3
-  meas tran level_$k find v(x$k.xreg.xpass.large_on) at=99u
+  meas tran level_$k find v(x{$k}.xreg.xpass.large_on) at=99u
   let state_$k = level_$k > half
 end
 echo "state_noload = $&state_0"
@@ -93,16 +93,16 @@ let window_outer = (t >= 99.9u) & (t < 124u)
 let window_inner = (t >= 124.9u) & (t < 149u)
 let window_current = (t >= 149.9u) & (t < 174u)
 foreach k 0 1 2 3
-  meas tran div0 find v(x$k.DIV) at=99.9u
-  meas tran ea0 find v(x$k.EA) at=99.9u
-  meas tran out0 find v(x$k.VOUT) at=124.9u
-  meas tran cb0 find v(x$k.CB) at=124.9u
-  meas tran ia0 find i(e.x$k.einner) at=149.9u
-  let r_div_$k = (v(x$k.DIV) - div0)*window_outer
-  let r_ea_$k = (v(x$k.EA) - ea0)*window_outer
-  let r_out_$k = (v(x$k.VOUT) - out0)*window_inner
-  let r_cb_$k = (v(x$k.CB) - cb0)*window_inner
-  let r_ia_$k = (i(e.x$k.einner) - ia0)*window_current
+  meas tran div0 find v(x{$k}.DIV) at=99.9u
+  meas tran ea0 find v(x{$k}.EA) at=99.9u
+  meas tran out0 find v(x{$k}.VOUT) at=124.9u
+  meas tran cb0 find v(x{$k}.CB) at=124.9u
+  meas tran ia0 find i(e.x{$k}.einner) at=149.9u
+  let r_div_$k = (v(x{$k}.DIV) - div0)*window_outer
+  let r_ea_$k = (v(x{$k}.EA) - ea0)*window_outer
+  let r_out_$k = (v(x{$k}.VOUT) - out0)*window_inner
+  let r_cb_$k = (v(x{$k}.CB) - cb0)*window_inner
+  let r_ia_$k = (i(e.x{$k}.einner) - ia0)*window_current
 end
 let r_inj = 1m*v(pulse_current)*window_current
 set specwindow = none

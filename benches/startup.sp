@@ -3,7 +3,7 @@ lovar start-up from enable and from the supply, 1 mA, middle code
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16 iload=1m
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 * start-up from enable, VIN present
 vin_en VIN_EN 0 pwl(0 0 1u {vdd})

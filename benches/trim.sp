@@ -4,7 +4,7 @@ lovar production trim at 27 C, 2.5 V and 1 mA: VOUT at the middle code, then eve
 .include benches/lib/pins.spice
 .include benches/lib/trim_steps.spice
 .param code=16
-.options method=trap reltol=1e-4 temp=27
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u 2.5)
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -19,17 +19,17 @@ xload VOUT load_control load_sink
 .control
 option temp=27
 save v(VOUT)
-tran 50n 232u uic
+tran 50n 168u uic
 meas tran vout_untrimmed_v avg v(VOUT) from=38u to=39.5u
 echo "vout_untrimmed_v = $&vout_untrimmed_v"
 
-* the code nearest 1.200 V, each read at the end of its 6 us
+* the code nearest 1.200 V, each read at the end of its 4 us
 let trim_code = 16
 let vout_trimmed_v = vout_untrimmed_v
 let best = abs(vout_untrimmed_v - 1.2)
 let c = 0
 while c < 32
-  let t_read = 40e-6 + c*6e-6 + 4.5e-6
+  let t_read = 40e-6 + c*4e-6 + 2.8e-6
   let t_end = t_read + 1e-6
   meas tran level avg v(VOUT) from=$&t_read to=$&t_end
   if abs(level - 1.2) < best

@@ -1,6 +1,6 @@
 lovar breakup criterion: one full-size pass device driven by the error amplifier
 .include benches/lib/load.spice
-.options method=trap reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 {vdd}
 vdvdd DVDD 0 {dvdd}

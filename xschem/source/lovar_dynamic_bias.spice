@@ -10,9 +10,9 @@ XMSD vout_ref vout_ref VOUT VIN sg13_hv_pmos w=2u l=0.4u ng=1 ; one tenth of XMS
 
 * mirror
 XMN0 sense_mirror sense_mirror VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry the whole sense current
-XMN1 boost_drain sense_mirror VSS VSS sg13_hv_nmos w=5u l=1u ng=5 ; five units, boost of the pass current over 400
+XMN1 boost_drain sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit, a boost of about the pass current over 900 at tt
 XME boost enable_vin boost_drain VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the boost while disabled
-XMN2 sense sense_mirror VSS VSS sg13_hv_nmos w=2u l=1u ng=2 ; two units, sense of the pass current over 1000
+XMN2 sense sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit; the narrow sense finger of MP1 reads about twice its width ratio, which this halves
 XMN3 vout_ref sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit biases the cascode reference
 
 * wire loads

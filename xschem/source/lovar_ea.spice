@@ -3,7 +3,7 @@
 * bias input
 XMNB0 bias_ea bias_ea VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; diode for the 1 uA from the bias block
 XMNB1 pbias bias_ea VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 1:1 copy into the master diode
-XMPB0 pbias pbias VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; master diode, sums bias and boost, wide for 60 uA of boost
+XMPB0 pbias pbias VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; master diode, wide for 60 uA
 
 * tail
 XMPT tail pbias VIN VIN sg13_hv_pmos w=40u l=1u ng=4 ; four units, 4 uA idle for gm1 near 50 uS

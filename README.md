@@ -1,0 +1,76 @@
+# LOVAR
+
+LOVAR is a capacitorless 1.2 V low-dropout regulator, a hard macro on IHP SG13G2 for a PMIC. It
+supplies 0 to 20 mA from a 1.8 to 3.3 V input with only the load's 100 pF on VOUT, and it sets VOUT
+from a 0.6 V reference through an rppd divider with a 5-bit production trim. The pass device is split:
+a 320 um sg13_hv PMOS (MP1) carries light loads alone, and a 2560 um array of the same unit finger
+(MP2) is released by a load-current comparator with hysteresis above about 1.4 mA and parked again
+below about 0.8 mA. The boundary comes from the breakup criterion (doc/breakup.md): one full-size
+pass device deviates most per mA of step below 1 mA.
+
+This is the first cut on transistors, simulated from the schematics. Corners beyond the figures below,
+mismatch, layout, the trim logic, the tester procedure, the model and the datasheet are not done yet;
+signoff/pending lists every one of them.
+
+## Block diagram
+
+```
+ DVDD, EN    VREF                                    VIN
+    │         │                                       │
+ ┌──▼─────────▼──┐ reference_soft  ┌────────────┐ gate_small ┌───────────────────────┐
+ │  lovar_bias   ├────────────────►│  lovar_ea  ├───────────►│      lovar_pass       │
+ │ EN shifter    │ bias_ea         │ folded     │            │ MP1, MP2 array,       ├──┬──► VOUT
+ │ constant-gm   ├────────────────►│ cascode,   │            │ shifter, comparator,  │  │
+ │ lockout, soft │                 │ cb to VOUT │            │ park switch           │  │
+ │ start, thresh.├─ bias_shift, bias_compare, threshold ────►│                       │  │
+ └───────────────┘                 └──▲────▲────┘            └──┬─────────────▲──────┘  │
+                                      │    │ boost    gate_small,│             │ sense   │
+                                      │    │          gate_large ▼             │         │
+                                      │    │           ┌───────────────────────┴──┐      │
+                                      │    └───────────┤   lovar_dynamic_bias     │      │
+                                      │ feedback       │ 1/200 sense of MP1, MP2  │      │
+ DVDD, TRIM[4:0]        ┌─────────────┴──┐             └──────────────────────────┘      │
+ ──────────────────────►│ lovar_divider  │◄──────────────────────────────────────────────┘
+                        │ rppd, 32 taps  │
+                        └────────────────┘
+```
+
+| cell | contents |
+|---|---|
+| lovar_bias | EN level shifter that reads off without DVDD, constant-gm reference, bias good, lockout, soft start of VREF (tau 3.3 us), bias currents, threshold current from reference_soft across rppd |
+| lovar_ea | folded cascode with an lv PMOS pair in its own well, cb of 4.5 pF into the output cascode's source, boost that scales every branch, delayed release of the pass gate at enable |
+| lovar_dynamic_bias | sense devices at 1/200 of MP1 and MP2, cascoded to VOUT's level, mirrored into the EA's boost and the comparator's sense |
+| lovar_pass | MP1, MP2, replica shifter with a 30 kOhm gate resistor, current comparator with 3:2 hysteresis, park switch |
+| lovar_divider | rppd string with 32 taps, 4 by 8 tap tree, five DVDD to VIN latches, cap_cmim feedforward |
+
+Each cell is a hand-written SPICE subcircuit under xschem/source, from which xschem/schematic.tcl
+types out the xschem schematic and symbol (committed, with the size reason of each device beside it);
+the build netlists those schematics with xschem. spice/lovar.spice is the top level.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Tcl with tcllib, gnuplot and
+the sign-off command `signoff`. Only a sign-off run whose last line is SIGNOFF PASS is signed off.
+
+```
+make sim     # the whole regulator at tt: start-up and load-step figures, doc/startup.png, doc/loadstep.png
+make test    # everything CI runs: netlists, schematic check, signoff run on each configuration
+```
+
+`make breakup` reruns the breakup study and rewrites doc/breakup.md and doc/breakup.png. `make sim
+CORNER=ss_cold` runs the same decks at another corner. .ci/run installs the Debian packages and calls
+`make test`.
+
+## Switch-in and switch-out
+
+The breakup study (benches/study/breakup.sp) drives one 2720 um pass device, MP1 and MP2 as one, from
+lovar_ea and steps the load from zero to 0.1 up to 20 mA with 1 us edges. Its criterion falls from
+about 640 mV/mA at 0.1 mA to about 130 mV/mA at 1 mA and 28 mV/mA at 20 mA (doc/breakup.md), so the
+large device serves badly below about 1 mA and well above it. MP1 is therefore sized for the loads
+below the knee and for its own ceiling during the handover (DR1), and the thresholds are put where
+the criterion has flattened: switch-in at 1.2 mA and switch-out at 0.8 mA nominal, a ratio of 1.5
+that keeps a crossing from chattering.
