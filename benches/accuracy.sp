@@ -11,9 +11,11 @@ lovar accuracy after trim: 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA
 .param vin_c={sweep*3.3 + (1 - sweep)*vin_start}
 .options method=trap trtol=1 reltol=1e-4
 
-* each supply of the sweep holds 0, 1 and 20 mA for 15 us
-vin VIN 0 pwl(0 0 1u {vin_start} 40u {vin_start} 40.1u {vin_a} 85u {vin_a} 85.1u {vin_b} 130u {vin_b}
-+ 130.1u {vin_c})
+* each supply of the sweep holds 20 and 1 mA for 15 us and 0 mA for 40 us, because the unloaded
+* output settles slowly; the supply moves in 2 us while the load is high, since an unloaded output
+* has only the divider to pull it down after a fast line step
+vin VIN 0 pwl(0 0 1u {vin_start} 39u {vin_start} 41u {vin_a} 111u {vin_a} 113u {vin_b} 186u {vin_b}
++ 188u {vin_c})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
 ven en_high 0 pwl(0 0 1u {dvdd})
 xpins VREF DVDD EN static4 static3 static2 static1 static0 en_high pins
@@ -30,9 +32,9 @@ xload VOUT load_control load_sink
 * bench currents, a tenth of the load
 iload_regulation 0 load_control pwl(0 0 70u 0 70.1u {2m*regulation})
 iload_trim 0 load_control dc {0.1m*trimming}
-iload_sweep 0 load_control pwl(0 0 55u 0 55.1u {0.1m*sweep} 70u {0.1m*sweep} 70.1u {2m*sweep}
-+ 85u {2m*sweep} 85.1u 0 100u 0 100.1u {0.1m*sweep} 115u {0.1m*sweep} 115.1u {2m*sweep}
-+ 130u {2m*sweep} 130.1u 0 145u 0 145.1u {0.1m*sweep} 160u {0.1m*sweep} 160.1u {2m*sweep})
+iload_sweep 0 load_control pwl(0 0 38u 0 38.1u {2m*sweep} 55u {2m*sweep} 55.1u {0.1m*sweep}
++ 70u {0.1m*sweep} 70.1u 0 110u 0 110.1u {2m*sweep} 130u {2m*sweep} 130.1u {0.1m*sweep} 145u {0.1m*sweep}
++ 145.1u 0 185u 0 185.1u {2m*sweep} 205u {2m*sweep} 205.1u {0.1m*sweep} 220u {0.1m*sweep} 220.1u 0)
 
 * bench switch between the static and the stepping trim pins
 .subckt select static step out
@@ -80,8 +82,8 @@ set vout_max = 0
 set vout_min = 10
 foreach temperature -40 27 105
   option temp=$temperature
-  tran 50n 175u uic
-  foreach t_read 54 69 84 99 114 129 144 159 174
+  tran 50n 260u uic
+  foreach t_read 54 69 109 129 144 184 204 219 259
     let t_end = $t_read*1e-6
     let t_begin = t_end - 3e-6
     meas tran level avg v(VOUT) from=$&t_begin to=$&t_end

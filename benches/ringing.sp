@@ -62,36 +62,68 @@ tran 10n 140u uic
 let half = v(VIN)[length(time)-1]/2
 meas tran level_small find v(x1.xreg.xpass.large_on) at=99u
 meas tran level_large find v(x2.xreg.xpass.large_on) at=99u
-let state_handover_small = level_small > half
-let state_handover_large = level_large > half
+let state_handover_small = level_small gt half
+let state_handover_large = level_large gt half
 echo "state_handover_small = $&state_handover_small"
 echo "state_handover_large = $&state_handover_large"
 
-* damping from the ratio of the second and third extremes after each edge
+* damping from the first three extremes after each edge
+* An extreme counts once the output has come back from it by a band of 5% of the largest
+* deviation after the edge, so that solver noise makes no extremes. Peak-to-peak swings are
+* compared, not extremes, because the centre of the ringing drifts slightly from the final level.
+* A swing that never clears the band is taken as twice the band, which gives a lower bound.
 let tv = time
 let n = length(tv)
 foreach k 0 1 2 3
   let zeta_$k = 1
-  let slope = deriv(v(x{$k}.VOUT))
   foreach edge 100 120
-    let t0 = $edge*1e-6
+    let t0 = $edge*1e-6 + 0.1e-6
     let t1 = t0 + 18e-6
-    meas tran final avg v(x{$k}.VOUT) from=$&t1 to=$&t1+1e-6
+    let t2 = t1 + 1e-6
+    meas tran final avg v(x{$k}.VOUT) from=$&t1 to=$&t2
     let d = v(x{$k}.VOUT) - final
-    let peaks = 0
-    let p1 = 0
-    let p2 = 0
+    meas tran d_high max v(x{$k}.VOUT) from=$&t0 to=$&t1
+    meas tran d_low min v(x{$k}.VOUT) from=$&t0 to=$&t1
+    let band = 0.05*abs(d_high - final)
+    if abs(d_low - final) > abs(d_high - final)
+      let band = 0.05*abs(d_low - final)
+    end
+    if band < 20e-6
+      let band = 20e-6
+    end
+    let x1 = 0
+    let x2 = 0
+    let x3 = 0
+    let found = 0
+    let direction = 0
+    let extreme = 0
     let i = 0
-    while i < n - 1
+    while i < n
       if tv[i] > t0
         if tv[i] < t1
-          if slope[i]*slope[i+1] < 0
-            let peaks = peaks + 1
-            if peaks = 2
-              let p1 = d[i]
+          if direction = 0
+            let direction = 1
+            if d[i] < 0
+              let direction = -1
             end
-            if peaks = 3
-              let p2 = d[i]
+            let extreme = d[i]
+          else
+            if direction*(d[i] - extreme) > 0
+              let extreme = d[i]
+            end
+            if direction*(extreme - d[i]) > band
+              let found = found + 1
+              if found = 1
+                let x1 = extreme
+              end
+              if found = 2
+                let x2 = extreme
+              end
+              if found = 3
+                let x3 = extreme
+              end
+              let direction = -direction
+              let extreme = d[i]
             end
           end
         end
@@ -99,13 +131,22 @@ foreach k 0 1 2 3
       let i = i + 1
     end
     let zeta = 1
-    if peaks >= 3
-      let r = abs(p1/p2)
+    if found > 0
+      let swing1 = abs(x1 - x2)
+      let swing2 = abs(x2 - x3)
+      if found < 2
+        let swing1 = abs(x1) + band
+      end
+      if found < 3
+        let swing2 = 2*band
+      end
+      let r = swing1/swing2
       let zeta = 0
       if r > 1
         let zeta = ln(r)/sqrt(pi*pi + ln(r)*ln(r))
       end
     end
+    echo "edge $edge copy $k: extremes $&found, swings $&x1 $&x2 $&x3"
     if zeta < zeta_$k
       let zeta_$k = zeta
     end

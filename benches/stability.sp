@@ -1,7 +1,7 @@
 lovar loop stability: outer loop at feedback and inner loop through cb, at four loads
 * The operating point of the whole regulator does not solve as a DC problem in ngspice, so the loop
 * gains are taken from a transient: each loop is opened by a probe source (benches/lib/probed.spice)
-* that injects a 20 ns pulse once the copy has settled, and the loop gain is the ratio of the
+* that injects a 6 ns pulse once the copy has settled, and the loop gain is the ratio of the
 * spectra of the responses on both sides of the probe. The outer loop is probed by a voltage in
 * series with the gate input at feedback; the inner loop, in series with cb, by a voltage and a
 * current pulse one after the other, combined after Middlebrook. A first transient on a copy of
@@ -26,9 +26,9 @@ iload_s 0 load_s pwl(0 30u 60u 30u 160u 300u 260u 30u)
 xload_s VOUT_S load_s load_sink
 
 * probe pulses: outer at 100 us, inner voltage at 125 us, inner current at 150 us
-vpulse_outer pulse_outer 0 pulse(0 20m 100u 5n 5n 20n 1)
-vpulse_inner pulse_inner 0 pulse(0 20m 125u 5n 5n 20n 1)
-vpulse_current pulse_current 0 pulse(0 20m 150u 5n 5n 20n 1)
+vpulse_outer pulse_outer 0 pulse(0 50m 100u 1n 1n 4n 1)
+vpulse_inner pulse_inner 0 pulse(0 50m 125u 1n 1n 4n 1)
+vpulse_current pulse_current 0 pulse(0 50m 150u 1n 1n 4n 1)
 
 .subckt probed_copy VIN DVDD en load pulse_outer pulse_inner pulse_current
 xpins VREF DVDD EN T4 T3 T2 T1 T0 en pins
@@ -73,13 +73,13 @@ save v(VIN) v(pulse_current)
 foreach k 0 1 2 3
   save v(x{$k}.DIV) v(x{$k}.EA) v(x{$k}.VOUT) v(x{$k}.CB) v(x{$k}.xreg.xpass.large_on) i(e.x{$k}.einner)
 end
-tran 5n 175u 0 20n uic
+tran 2n 175u 0 20n uic
 
 * state of each copy just before the probes
 let half = v(VIN)[length(time)-1]/2
 foreach k 0 1 2 3
   meas tran level_$k find v(x{$k}.xreg.xpass.large_on) at=99u
-  let state_$k = level_$k > half
+  let state_$k = level_$k gt half
 end
 echo "state_noload = $&state_0"
 echo "state_handover_small = $&state_1"
@@ -89,9 +89,9 @@ echo "state_full = $&state_3"
 * responses, each less its level before its own pulse, inside its own 24 us window
 linearize
 let t = time
-let window_outer = (t >= 99.9u) & (t < 124u)
-let window_inner = (t >= 124.9u) & (t < 149u)
-let window_current = (t >= 149.9u) & (t < 174u)
+let window_outer = (t ge 99.9e-6) and (t lt 124e-6)
+let window_inner = (t ge 124.9e-6) and (t lt 149e-6)
+let window_current = (t ge 149.9e-6) and (t lt 174e-6)
 foreach k 0 1 2 3
   meas tran div0 find v(x{$k}.DIV) at=99.9u
   meas tran ea0 find v(x{$k}.EA) at=99.9u
@@ -141,8 +141,9 @@ foreach k 0 1 2 3
     while i < last
       if mag[i]*mag[i+1] <= 0
         let x = mag[i]/(mag[i] - mag[i+1])
-        let margin = 180 + ph[i] + x*(ph[i+1] - ph[i])
-        let margin = margin - 360*floor((margin + 180)/360)
+        let crossing_phase = ph[i] + x*(ph[i+1] - ph[i])
+        let crossing_phase = crossing_phase - 360*floor((crossing_phase + 180)/360)
+        let margin = 180 - abs(crossing_phase)
         if margin < pm_$k
           let pm_$k = margin
         end
@@ -151,8 +152,14 @@ foreach k 0 1 2 3
         end
         let crossings = crossings + 1
       end
-      if (ph[i] + 180)*(ph[i+1] + 180) <= 0
-        let g = -(mag[i] + (mag[i+1] - mag[i])*(-180 - ph[i])/(ph[i+1] - ph[i]))
+      let turn = floor((ph[i] + 180)/360)
+      let turn_next = floor((ph[i+1] + 180)/360)
+      if turn ne turn_next
+        let boundary = 360*turn_next - 180
+        if turn_next < turn
+          let boundary = 360*turn - 180
+        end
+        let g = -(mag[i] + (mag[i+1] - mag[i])*(boundary - ph[i])/(ph[i+1] - ph[i]))
         if g < gm_$k
           let gm_$k = g
         end

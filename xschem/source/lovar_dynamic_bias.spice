@@ -10,7 +10,7 @@ XMSD vout_ref vout_ref VOUT VIN sg13_hv_pmos w=2u l=0.4u ng=1 ; one tenth of XMS
 
 * mirror
 XMN0 sense_mirror sense_mirror VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry the whole sense current
-XMN1 boost_drain sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit, a boost of about the pass current over 900 at tt
+XMN1 boost_drain sense_mirror VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ; long, so the boost reaches about 2 uA at 20 mA and the EA runs at three times its idle current
 XME boost enable_vin boost_drain VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the boost while disabled
 XMN2 sense sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit; the narrow sense finger of MP1 reads about twice its width ratio, which this halves
 XMN3 vout_ref sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit biases the cascode reference

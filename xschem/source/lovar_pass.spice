@@ -36,6 +36,12 @@ XCS clamp_bottom VIN cap_cmim w=20u l=20u ; holds the follower gate while gate_l
 XMF clamp_drain clamp_bottom large_drive large_drive sg13_hv_pmos w=80u l=0.4u ng=4 ; follower, about 300 uA on release
 XMF2 clamp_drain large_on VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 ; carries the release current
 
+* turn-off pull-up
+XMU0 pull_bias pull_bias VIN VIN sg13_hv_pmos w=2.5u l=4u ; own diode, off the threshold line, so that the pull-up's drain swing cannot kick the comparator
+XMU1 large_drive pull_bias VIN VIN sg13_hv_pmos w=80u l=4u ng=10 ; 32 diodes, 16 uA, so MP2 turns off at a steady slew once MP1 carries no excess
+XMU2 pull_bias bias_shift pull_switch VSS sg13_hv_nmos w=2u l=2u ; one bias unit, 0.5 uA
+XMU3 pull_switch large_on VSS VSS sg13_hv_nmos w=1u l=0.5u ; large state only
+
 * park switch
 XMP gate_large large_on VIN VIN sg13_hv_pmos w=4u l=0.4u ; holds MP2 off
 

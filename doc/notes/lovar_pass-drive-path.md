@@ -16,5 +16,7 @@ applies, comes from the sign-off run.
 On release a PMOS follower (XMF, 80 um) pulls large_drive from VIN to the level where XMD runs at the
 density of its follower copy, leaving MP2 idling at about 5% of MP1's current at the switch-in point.
 Behind XRF the fall of gate_large is slower than the plan's 50 V/us: 2.0 V/us at tt (20 to 80%, pass
-bench). The turn-off of MP2 on a falling load relies on XMD alone, whose current collapses as MP2
-turns off, which is why VOUT overshoots on the 20 to 0 mA edge.
+bench, before the pull-up below was added). In the first cut MP2 was turned off by XMD alone, whose
+current collapses as MP2 turns off, so VOUT overshot by 642 mV on the 20 to 0 mA edge. A steady
+16 uA pull-up (XMU1) in the large state now turns MP2 off at a constant slew (see the note on the
+turn-off overshoot).
