@@ -39,15 +39,21 @@ listed in the README. A corner that has not been run is said to be open.
      - The tail boost starves the folded cascode above about 2 mA
      - serious
      - The boost enters the EA's master diode, which feeds the tail, both folding sinks, the cascode
-       biases and the mirror together
+       biases and the mirror together. The full boost of the plan (about 22 uA at 20 mA) starved the
+       output branch to 2% of its idle current at tt, so the boost mirror was lengthened to give
+       about 2 uA at 20 mA (doc/notes on the turn-off overshoot)
      - loadstep.branch_ratio: the branch current at the end of every settled load, over its no-load value
-     - see the loadstep row in the README
+     - met at tt (the branch current at 20 mA is three times its idle value); corners in the
+       sign-off run
    * - DR4
      - Cb loop pole pair underdamped at load
      - serious
-     - Cascode branch current grows with the boost (load over 400 into the master diode)
+     - Found in simulation: with cb at 4.5 pF the inner loop rang at 13 MHz with a damping of 0.07
+       at the switch-in load, which the boost cannot reach because it scales with load. cb is now
+       1 pF and each folded branch carries two units of a halved tail (doc/notes on cb loop damping)
      - stability (inner loop), ringing damping rows
-     - see the stability and ringing rows in the README
+     - the damping study reads above 0.6 at 0, 1.25 and 20 mA at tt; the sign-off run's figures are
+       in the README and the misses in signoff/pending
    * - DR5
      - A stability bench broken at feedback alone is blind to the inner loop
      - serious
@@ -74,8 +80,8 @@ listed in the README. A corner that has not been run is said to be open.
    * - DR8
      - The zero-load loop cannot meet a 1 to 3 MHz crossover
      - moderate
-     - Crossover budget 0.4 to 1.2 MHz, cb 4.5 pF, cap_cmim feedforward of 600 fF across the upper
-       string and 290 fF at feedback
+     - Crossover budget 0.4 to 1.2 MHz, cb 1 pF (4.5 pF in the first cut, see DR4), cap_cmim
+       feedforward of 600 fF across the upper string and 290 fF at feedback
      - stability pm_noload at every corner
      - see the stability row
    * - DR9
@@ -117,9 +123,11 @@ listed in the README. A corner that has not been run is said to be open.
 Findings met during the first cut
 ---------------------------------
 
-The whole-regulator runs raised four faults that the review had not predicted. Each has a design note
+The whole-regulator runs raised six faults that the review had not predicted. Each has a design note
 under doc/notes with its cause and fix: the start-up glitch through cb (lovar_ea), the comparator's
 state at enable (lovar_pass), the sense spike at enable (lovar_dynamic_bias) and the missing DC
-operating point of the whole regulator (benches). The last one was not reviewed by a fresh reviewer,
-because it changes how the benches run and not the architecture; the gate resistor of DR6 changes the
-large path's dynamics and is listed for the review of the next change of architecture.
+operating point of the whole regulator (benches), the overshoot when 20 mA is released
+(lovar_pass) and the ringing of the cb loop (lovar_ea). The missing operating point was not reviewed by a fresh reviewer,
+because it changes how the benches run and not the architecture. The gate resistor of DR6, the
+pull-up of MP2 and the smaller cb change the loop's dynamics within the plan's blocks. No fresh
+reviewer has read them yet, and they are listed for the review of the next change of architecture.

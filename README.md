@@ -38,9 +38,9 @@ signoff/pending lists every one of them.
 | cell | contents |
 |---|---|
 | lovar_bias | EN level shifter that reads off without DVDD, constant-gm reference, bias good, lockout, soft start of VREF (tau 3.3 us), bias currents, threshold current from reference_soft across rppd |
-| lovar_ea | folded cascode with an lv PMOS pair in its own well, cb of 4.5 pF into the output cascode's source, boost that scales every branch, delayed release of the pass gate at enable |
+| lovar_ea | folded cascode with an lv PMOS pair in its own well, cb of 1 pF into the output cascode's source, boost into the master diode that scales every branch, delayed release of the pass gate at enable |
 | lovar_dynamic_bias | sense devices at 1/200 of MP1 and MP2, cascoded to VOUT's level, mirrored into the EA's boost and the comparator's sense |
-| lovar_pass | MP1, MP2, replica shifter with a 30 kOhm gate resistor, current comparator with 3:2 hysteresis, park switch |
+| lovar_pass | MP1, MP2, replica shifter with a 30 kOhm gate resistor and a 16 uA turn-off pull-up, current comparator with 3:2 hysteresis, park switch |
 | lovar_divider | rppd string with 32 taps, 4 by 8 tap tree, five DVDD to VIN latches, cap_cmim feedforward |
 
 Each cell is a hand-written SPICE subcircuit under xschem/source, from which xschem/schematic.tcl
@@ -49,7 +49,27 @@ the build netlists those schematics with xschem. spice/lovar.spice is the top le
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/lovar.toml` on the schematics (build/signoff/lovar,
+2026-12-24), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C). The run ended
+SIGNOFF FAIL. Every miss below is listed in signoff/pending.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| VOUT after enable, 1 mA | 1.1996 V | met | 1.1993 V | 1.188 to 1.212 V at tt |
+| start-up from EN | 13.5 to 20.2 us | 20.2 us | met | at most 100 us |
+| quiescent current | 18.6 uA | | | at most 20 uA |
+| largest step deviation (0 to 20 mA edge) | 213 mV | no value | 233 mV | at most 200 mV (missed) |
+| phase margin, no load | 18 deg | no value | 25 deg | at least 45 deg (missed) |
+| phase margin, 20 mA | 50 deg | no value | 46 deg | at least 45 deg |
+| ringing damping, no load | 0.18 | no value | 0.24 | at least 0.4 (missed) |
+| switch-in and switch-out | 1.39 and 0.82 mA | no switch-in | 1.39 and 0.80 mA | ratio at least 1.3 |
+| dropout at 20 mA | | 1565 mV | | at most 300 mV (missed) |
+| PSRR at 10 kHz, 20 mA | 71 dB | 1 dB | 77 dB | at least 40 dB (missed at ss_cold) |
+| lowest VOUT after trim | | 1.176 V | | at least 1.182 V (missed) |
+| parked MP2 off current | | | 0.099 uA | at most 1 uA |
+
+At ss_cold the comparator never releases MP2, so MP1 alone carries the load and every large-state
+figure is missing there. That is the first fault to close in the next cut.
 
 ## Running it
 
