@@ -56,7 +56,7 @@ SIGNOFF FAIL. Every miss below is listed in signoff/pending.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | VOUT after enable, 1 mA | 1.1996 V | met | 1.1993 V | 1.188 to 1.212 V at tt |
-| start-up from EN | 13.5 to 20.2 us | 20.2 us | met | at most 100 us |
+| start-up from EN | met | 20.2 us (worst) | met | at most 100 us |
 | quiescent current | 18.6 uA | | | at most 20 uA |
 | largest step deviation (0 to 20 mA edge) | 213 mV | no value | 233 mV | at most 200 mV (missed) |
 | phase margin, no load | 18 deg | no value | 25 deg | at least 45 deg (missed) |
