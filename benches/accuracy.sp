@@ -12,8 +12,8 @@ lovar accuracy after trim: 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA
 .options method=trap trtol=1 reltol=1e-4
 
 * each supply of the sweep holds 20 and 1 mA for 15 us and 0 mA for 40 us, because the unloaded
-* output settles slowly; the supply moves in 2 us while the load is high, since an unloaded output
-* has only the divider to pull it down after a fast line step
+* output settles slowly. The supply moves in 2 us while the load is high, since an unloaded output
+* has only the divider to pull it down after a fast line step.
 vin VIN 0 pwl(0 0 1u {vin_start} 39u {vin_start} 41u {vin_a} 111u {vin_a} 113u {vin_b} 186u {vin_b}
 + 188u {vin_c})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
