@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics check-schematics sim test breakup signoff clean
+.PHONY: all netlists schematics check-schematics layout sim test test-units breakup crossings pictures signoff clean
 
 all: netlists
 
@@ -34,11 +34,33 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; exit 1; }
 
+# drawn cells: each script draws its cell in Magic and writes build/layout/CELL.gds
+DRAWN := lovar_ea lovar_pass
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+include layout/rules.mk
+
+# pictures of the drawn cells for the docs
+pictures: layout
+	@for cell in $(DRAWN); do klayout -zz -r layout/snapshot.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; done
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no $@"; tail -20 build/layout/$*.log; exit 1; }
+
 # whole regulator at one corner, with start-up and load-step plots
 sim: netlists
 	tclsh benches/study/run.tcl benches/startup.sp $(CORNER) build/sim/$(CORNER)/startup 'wrdata=v(VOUT_EN),v(VOUT_RAMP)'
 	tclsh benches/study/run.tcl benches/loadstep.sp $(CORNER) build/sim/$(CORNER)/loadstep 'wrdata=v(VOUT),v(xdut.xpass.large_on)'
 	tclsh doc/plots.tcl build/sim/$(CORNER) doc
+
+# corner crossings of the specification, outside CI
+crossings: netlists
+	tclsh benches/crossings/run.tcl
 
 breakup: netlists
 	tclsh benches/study/breakup.tcl
@@ -46,7 +68,11 @@ breakup: netlists
 signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists check-schematics
+# measurement and rule-check cases; a failed case passes only where tests/misses lists it
+test-units: netlists layout
+	tclsh tests/all.tcl
+
+test: netlists check-schematics layout rules test-units
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

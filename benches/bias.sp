@@ -15,7 +15,7 @@ ren en_src EN 1k
 vref vref_src 0 0.6
 rref vref_src VREF 10k
 
-xdut vin_dut 0 DVDD EN VREF reference_soft enable_vin enable_vin_n bias_ea bias_shift bias_compare threshold
+xdut vin_dut 0 DVDD EN VREF reference_soft enable_vin enable_vin_n bias_ea bias_shift bias_compare bias_sense threshold
 + lovar_bias
 
 * next stages
@@ -25,6 +25,8 @@ vshift bias_shift shift_diode 0
 xshift shift_diode shift_diode 0 0 sg13_hv_nmos w=2u l=2u
 vcompare bias_compare compare_diode 0
 xcompare compare_diode compare_diode 0 0 sg13_hv_nmos w=2u l=2u
+vsense bias_sense sense_diode 0
+xsense sense_diode sense_diode 0 0 sg13_hv_nmos w=2u l=2u
 vthreshold threshold_diode threshold 0
 xthreshold threshold_diode threshold_diode vin vin sg13_hv_pmos w=2u l=4u
 

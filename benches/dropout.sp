@@ -16,7 +16,7 @@ iload 0 load_control pwl(0 0 20u 0 30u 2m)
 xload VOUT load_control load_sink
 
 .control
-save v(VOUT) v(VIN)
+save v(VOUT) v(VIN) v(xdut.gate_small) v(xdut.gate_large)
 tran 50n 210u uic
 meas tran vout_start avg v(VOUT) from=50u to=60u
 let limit = 0.99*vout_start
@@ -25,5 +25,9 @@ meas tran vin_drop find v(VIN) at=$&t_drop
 let vdo_mv = (vin_drop - limit)*1000
 echo "vout_1v8_v = $&vout_start"
 echo "vdo_mv = $&vdo_mv"
+
+* both gates where VOUT has fallen 1 %: the array carries 20 mA there only with both near their floor
+meas tran gate_small_v find v(xdut.gate_small) at=$&t_drop
+meas tran gate_large_v find v(xdut.gate_large) at=$&t_drop
 .endc
 .end

@@ -1,7 +1,9 @@
 lovar_pass alone: pass devices, handover comparator and gate_large drive
 .include spice/lovar.spice
 
-xdut vin 0 vout gate_small gate_large sense threshold bias_shift bias_compare enable_vin enable_vin_n lovar_pass
+xdut vin 0 vout gate_small gate_large sense_small_drain sense_large_drain sense threshold bias_shift bias_compare enable_vin enable_vin_n lovar_pass
+vsense_small sense_small_drain 0 1.2
+vsense_large sense_large_drain 0 1.2
 
 vvin vin 0 {vdd}
 vout vout_force 0 1.2
@@ -23,16 +25,20 @@ ithreshold vin threshold_diode 0.4u
 xmt1 threshold_diode threshold_diode 0 0 sg13_hv_nmos w=2u l=2u
 xmt2 threshold threshold_diode 0 0 sg13_hv_nmos w=2u l=2u
 
+* a copy of MP2 on its terminal voltages: the drawn cell joins MP1 and MP2 at VOUT, so MP2's share
+* is read from the copy and MP1's is the rest
+erep_gate rep_gate 0 gate_large 0 1
+erep_out rep_out 0 vout 0 1
+vrep_mp2 rep_drain rep_out 0
+xrep_mp2 rep_drain rep_gate vin vin sg13_hv_pmos w=2560u l=0.4u ng=128
+
 * sense current through a kit NMOS mirror
 * slow ramp up and down for the thresholds, then a 20 uA/us ramp for the decision time
 isense vin sense_diode pwl(0 0.3u 2u 0.3u 14u 1.5u 16u 1.5u 28u 0.3u 30u 0.3u 30.1u 2.3u)
 xms1 sense_diode sense_diode 0 0 sg13_hv_nmos w=2u l=2u
 xms2 sense sense_diode 0 0 sg13_hv_nmos w=2u l=2u
 
-.save v(gate_large) v(xdut.large_on) v(gate_small) v(gate_drive) v(sense)
-+ @n.xdut.xmp1.nsg13_hv_pmos[ids] @n.xdut.xmp2a.nsg13_hv_pmos[ids] @n.xdut.xmp2b.nsg13_hv_pmos[ids]
-+ @n.xdut.xmp2c.nsg13_hv_pmos[ids] @n.xdut.xmp2d.nsg13_hv_pmos[ids] @n.xdut.xmp2e.nsg13_hv_pmos[ids]
-+ @n.xdut.xmp2f.nsg13_hv_pmos[ids] @n.xdut.xmp2g.nsg13_hv_pmos[ids] @n.xdut.xmp2h.nsg13_hv_pmos[ids]
+.save v(gate_large) v(xdut.large_on) v(gate_small) v(gate_drive) v(sense) i(vout) i(vrep_mp2)
 + @n.xms2.nsg13_hv_nmos[ids]
 
 .csparam vin_level={vdd}
@@ -44,7 +50,7 @@ set num_threads=1
 set vin_v = "$&vin_level"
 alter vout 1.0
 op
-let i_small = abs(@n.xdut.xmp1.nsg13_hv_pmos[ids])
+let i_small = abs(i(vout))
 let i_small_max_ma = i_small * 1e3
 echo "i_small_max_ma = $&i_small_max_ma"
 
@@ -53,12 +59,9 @@ echo "i_small_max_ma = $&i_small_max_ma"
 * separate operating point there does not converge at ss_cold
 alter vout 1.2
 dc vgate 0.2 $vin_v 5m
-let i_mp1 = abs(@n.xdut.xmp1.nsg13_hv_pmos[ids])
+let i_mp1 = abs(i(vout))
 meas dc gate_switch_in find v(gate_drive) when i_mp1=1.2m fall=1
-let i_off = abs(@n.xdut.xmp2a.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2b.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xmp2c.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2d.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xmp2e.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2f.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xmp2g.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2h.nsg13_hv_pmos[ids])
+let i_off = abs(i(vout))
 let ioff_ua = i_off[length(i_off) - 1] * 1e6
 echo "ioff_ua = $&ioff_ua"
 alter vgate $&gate_switch_in
@@ -66,11 +69,8 @@ alter vgate $&gate_switch_in
 tran 2n 30.3u
 let half = $vin_v / 2
 let i_sense = abs(@n.xms2.nsg13_hv_nmos[ids])
-let i_mp1 = abs(@n.xdut.xmp1.nsg13_hv_pmos[ids])
-let i_mp2 = abs(@n.xdut.xmp2a.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2b.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xmp2c.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2d.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xmp2e.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2f.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xmp2g.nsg13_hv_pmos[ids]) + abs(@n.xdut.xmp2h.nsg13_hv_pmos[ids])
+let i_mp2 = abs(i(vrep_mp2))
+let i_mp1 = abs(i(vout)) - i_mp2
 
 * thresholds from the slow ramp
 meas tran t_in when v(xdut.large_on)=half rise=1

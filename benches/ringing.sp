@@ -1,7 +1,7 @@
 lovar ringing: closed-loop steps of 5% of the load with 100 ns edges at each stability load and state
 * A first transient on a copy of its own finds switch-in and switch-out. Then the small-state load
 * rises slowly to just below switch-in, the large-state load visits 3 mA and settles just above
-* switch-out, and every copy takes a 5% step up at 100 us and back at 120 us (20 uA at zero load).
+* switch-out, and every copy takes a 5% step up at 80 us and back at 90 us (20 uA at zero load).
 .include spice/lovar.spice
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
@@ -27,12 +27,12 @@ cl VOUT 0 100p
 xload VOUT load load_sink
 .ends step_copy
 
-iload_0 0 l0 pwl(0 0 100u 0 100.1u 2u 120u 2u 120.1u 0)
-iload_1 0 l1 pwl(0 0 20u 0 60u {i_small} 100u {i_small} 100.1u {1.05*i_small} 120u {1.05*i_small}
-+ 120.1u {i_small})
-iload_2 0 l2 pwl(0 0 20u 0 21u 300u 40u 300u 50u {i_large} 100u {i_large} 100.1u {1.05*i_large}
-+ 120u {1.05*i_large} 120.1u {i_large})
-iload_3 0 l3 pwl(0 0 20u 0 21u 2m 100u 2m 100.1u 2.1m 120u 2.1m 120.1u 2m)
+iload_0 0 l0 pwl(0 0 80u 0 80.1u 2u 90u 2u 90.1u 0)
+iload_1 0 l1 pwl(0 0 20u 0 60u {i_small} 80u {i_small} 80.1u {1.05*i_small} 90u {1.05*i_small}
++ 90.1u {i_small})
+iload_2 0 l2 pwl(0 0 20u 0 21u 300u 40u 300u 50u {i_large} 80u {i_large} 80.1u {1.05*i_large}
++ 90u {1.05*i_large} 90.1u {i_large})
+iload_3 0 l3 pwl(0 0 20u 0 21u 2m 80u 2m 80.1u 2.1m 90u 2.1m 90.1u 2m)
 x0 VIN DVDD en_measure l0 step_copy
 x1 VIN DVDD en_measure l1 step_copy
 x2 VIN DVDD en_measure l2 step_copy
@@ -58,10 +58,10 @@ alterparam measure = 1
 reset
 
 save v(VIN) v(x0.VOUT) v(x1.VOUT) v(x2.VOUT) v(x3.VOUT) v(x1.xreg.xpass.large_on) v(x2.xreg.xpass.large_on)
-tran 10n 140u uic
+tran 20n 100u uic
 let half = v(VIN)[length(time)-1]/2
-meas tran level_small find v(x1.xreg.xpass.large_on) at=99u
-meas tran level_large find v(x2.xreg.xpass.large_on) at=99u
+meas tran level_small find v(x1.xreg.xpass.large_on) at=79u
+meas tran level_large find v(x2.xreg.xpass.large_on) at=79u
 let state_handover_small = level_small gt half
 let state_handover_large = level_large gt half
 echo "state_handover_small = $&state_handover_small"
@@ -76,9 +76,9 @@ let tv = time
 let n = length(tv)
 foreach k 0 1 2 3
   let zeta_$k = 1
-  foreach edge 100 120
+  foreach edge 80 90
     let t0 = $edge*1e-6 + 0.1e-6
-    let t1 = t0 + 18e-6
+    let t1 = t0 + 8e-6
     let t2 = t1 + 1e-6
     meas tran final avg v(x{$k}.VOUT) from=$&t1 to=$&t2
     let d = v(x{$k}.VOUT) - final

@@ -4,7 +4,7 @@ lovar production trim at 27 C, 2.5 V and 1 mA: VOUT at the middle code, then eve
 .include benches/lib/pins.spice
 .include benches/lib/trim_steps.spice
 .param code=16
-.options method=trap trtol=1 reltol=1e-4
+.options method=gear reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u 2.5)
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -20,13 +20,14 @@ xload VOUT load_control load_sink
 option temp=27
 save v(VOUT)
 tran 50n 168u uic
-meas tran vout_untrimmed_v avg v(VOUT) from=38u to=39.5u
+meas tran untrimmed avg v(VOUT) from=38u to=39.5u
+let vout_untrimmed_v = untrimmed
 echo "vout_untrimmed_v = $&vout_untrimmed_v"
 
 * the code nearest 1.200 V, each read at the end of its 4 us
 let trim_code = 16
-let vout_trimmed_v = vout_untrimmed_v
-let best = abs(vout_untrimmed_v - 1.2)
+let vout_trimmed_v = untrimmed
+let best = abs(untrimmed - 1.2)
 let c = 0
 while c < 32
   let t_read = 40e-6 + c*4e-6 + 2.8e-6

@@ -131,3 +131,122 @@ operating point of the whole regulator (benches), the overshoot when 20 mA is re
 because it changes how the benches run and not the architecture. The gate resistor of DR6, the
 pull-up of MP2 and the smaller cb change the loop's dynamics within the plan's blocks. No fresh
 reviewer has read them yet, and they are listed for the review of the next change of architecture.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed from its netlists, benches and sign-off run. Figures in the
+status column are from the schematic at tt (signoff sim runs named in the design notes) unless a
+corner is named; the sign-off run of every corner is summarised in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 15 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR14
+     - ss_cold, 1.0 to 1.45 mA: the sense cascode's reference sits above VOUT, the sensed current is
+       0.5 pA and MP2 is never released
+     - serious
+     - The cascode reference is fed from a fixed 0.25 uA of lovar_bias (bias_sense); the sense
+       devices moved into lovar_pass, one drain for MP1's and one for MP2's
+     - loadstep.sense_ratio_1ma and sense_ratio_20ma at every corner; the handover rows
+     - MP2 released at ss_cold; sensed current 1.12 and 1.02 times the design ratio at 1 and 20 mA (tt)
+   * - DR15
+     - tt, zero load: 18 deg and damping 0.18, because the cascode current is fixed while MP1's gm
+       grows a hundred times
+     - serious
+     - Tail cut to 0.5 uA, cb 2 pF, one times MP1's sensed current into the master diode through a
+       16 kHz filter and a limiter near 10 uA; three recorded attempts in the design note on
+       load-tracking compensation
+     - stability and ringing rows at every corner
+     - zero load met (80 deg at tt); 34, 35 and 43 deg at the handover loads and 20 mA, listed in
+       signoff/pending after three attempts
+   * - DR16
+     - The margins came from pulse injections with no known-answer case
+     - serious
+     - The whole regulator's operating point now solves from nodesets of a settled transient; the
+       bench injects a voltage and a current at each probe in AC and combines them; a two-loop
+       network of known margins runs through the same code
+     - tests/margin.test in make test (known margins within 1 deg and unity within 3%, a doubled
+       frequency, a flipped sign, a voltage run alone, both orders of three crossings, missing,
+       garbled and truncated tables)
+     - 13 of 13 cases pass
+   * - DR17
+     - A 20 to 0 mA release leaves VOUT high for microseconds
+     - moderate
+     - Release path in lovar_ea: the mirror's current that MP1 no longer takes spills through a
+       catch device into a 1:20 NMOS discharge of VOUT, with a reference of its own
+     - loadstep prints each release edge's overshoot; rows release_peak and release_recovery
+     - peak 1.33 V met; recovery 4.8 us against 2 us at tt, listed
+   * - DR18
+     - The trim bench stops on one sample and prints the untrimmed VOUT twice
+     - moderate
+     - Gear integration and one value a name in the in-deck search, which the tester procedure will
+       replace
+     - vout_trimmed over 30 samples, the untrimmed spread row
+     - see the README's results for the sample count that ran
+   * - DR19
+     - ss_cold, VIN 1.5 V: 20 mA at 0.3 V of dropout needs both gates near 0.35 V
+     - moderate
+     - The dropout bench prints gate_small_v and gate_large_v where VOUT has fallen 1%
+     - dropout at ss_cold
+     - 452 mV of dropout at ss_cold with gate_large at 0.53 V and gate_small at 0.34 V before the
+       loop change; gate_large's floor is not yet low enough, listed
+   * - DR20
+     - t_handover_ns stopped at the comparator's edge, not at MP2 carrying current
+     - moderate
+     - The load-step bench reads MP2's current from a copy of MP2 on its terminal voltages and ends
+       the figure where it reaches a tenth of the load; the comparator's edge is printed beside it
+     - loadstep.t_handover_ns against 100 ns at every corner
+     - 184 ns at tt (comparator 84 ns), listed; MP1's ceiling row was not raised
+
+Review of the changed loop
+--------------------------
+
+One fresh reviewer, given only the specification, the plan and the changed netlists of attempt 1,
+worked the changed loop with runs of its own. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 15 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - DR21
+     - tt, steady 100 uA or a 20 to 25 uA step: the boost lifts the folding sinks before the PMOS
+       mirror follows, a positive loop through MP1's gate that oscillates; neither stability probe
+       sees it
+     - serious
+     - 2 MOhm and 5 pF before the boost mirror, so the boost follows only the settled load
+     - loadstep at every corner (0 to 1 mA edges pass through the light loads)
+     - no oscillation at tt after the filter (step 152 mV); no steady-load sweep bench yet
+   * - DR22
+     - tt, 20 uA: the cb loop's upper crossing has 35.5 deg and the output impedance peaks at
+       2.8 MHz, because the boost is small against the master's base below 100 uA
+     - moderate
+     - Not fixed; a larger boost ratio behind the filter is the next attempt
+     - the 0 to 1 mA edges of the load-step bench
+     - open, listed
+   * - DR23
+     - Computed: MP1's sense finger reads 1.1 to 1.25 times its width ratio, not twice, so the
+       comparator's switch-in could sit near 2 mA
+     - moderate
+     - None needed at tt: the measured switch-in is 1.40 mA and switch-out 0.83 mA
+     - handover rows, loadstep.sense_ratio_1ma
+     - met at tt; corners in the README
+   * - DR24
+     - tt, zero load: Iq 19.8 uA against 20 uA
+     - minor
+     - The master's base current cut to 0.75 uA
+     - iq row
+     - 17.8 uA at tt

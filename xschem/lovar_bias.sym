@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 260 {}
+B 4 -100 -20 100 280 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VIN dir=inout}
 L 4 -120 0 -100 0 {}
@@ -42,6 +42,9 @@ T {bias_shift} -95 174 0 0 0.2 0.2 {}
 B 5 -122.5 197.5 -117.5 202.5 {name=bias_compare dir=inout}
 L 4 -120 200 -100 200 {}
 T {bias_compare} -95 194 0 0 0.2 0.2 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=threshold dir=inout}
+B 5 -122.5 217.5 -117.5 222.5 {name=bias_sense dir=inout}
 L 4 -120 220 -100 220 {}
-T {threshold} -95 214 0 0 0.2 0.2 {}
+T {bias_sense} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=threshold dir=inout}
+L 4 -120 240 -100 240 {}
+T {threshold} -95 234 0 0 0.2 0.2 {}

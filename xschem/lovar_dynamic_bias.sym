@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 180 {}
+B 4 -100 -20 100 200 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VIN dir=inout}
 L 4 -120 0 -100 0 {}
@@ -18,18 +18,21 @@ T {VSS} -95 14 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=VOUT dir=inout}
 L 4 -120 40 -100 40 {}
 T {VOUT} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=gate_small dir=inout}
+B 5 -122.5 57.5 -117.5 62.5 {name=sense_small_drain dir=inout}
 L 4 -120 60 -100 60 {}
-T {gate_small} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=gate_large dir=inout}
+T {sense_small_drain} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=sense_large_drain dir=inout}
 L 4 -120 80 -100 80 {}
-T {gate_large} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=boost dir=inout}
+T {sense_large_drain} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=bias_sense dir=inout}
 L 4 -120 100 -100 100 {}
-T {boost} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=sense dir=inout}
+T {bias_sense} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=boost dir=inout}
 L 4 -120 120 -100 120 {}
-T {sense} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=enable_vin dir=inout}
+T {boost} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=sense dir=inout}
 L 4 -120 140 -100 140 {}
-T {enable_vin} -95 134 0 0 0.2 0.2 {}
+T {sense} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=enable_vin dir=inout}
+L 4 -120 160 -100 160 {}
+T {enable_vin} -95 154 0 0 0.2 0.2 {}

@@ -17,6 +17,7 @@ set symbols {
     sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {D G S B} {{20 -30} {-20 0} {20 30} {20 0}}}
     sg13_hv_pmos {sg13g2_pr/sg13_hv_pmos.sym {D G S B} {{20 30} {-20 0} {20 -30} {20 0}}}
     rppd         {sg13g2_pr/rppd.sym {P M} {{0 -30} {0 30}}}
+    rhigh        {sg13g2_pr/rhigh.sym {P M} {{0 -30} {0 30}}}
     cap_cmim     {sg13g2_pr/cap_cmim.sym {c0 c1} {{0 -30} {0 30}}}
     capa         {capa.sym {p m} {{0 -30} {0 30}}}
 }
@@ -85,8 +86,8 @@ proc device_of {words} {
     }
     if {$model eq ""} {fail "line '$words' names no kit device"}
     set properties [list name=[string range $name 1 end] model=$model spiceprefix=X]
-    if {$model eq "rppd"} {
-        # rppd lines carry the body node after the two ends
+    if {$model in {rppd rhigh}} {
+        # resistor lines carry the body node after the two ends
         set body [lindex $nodes end]
         set nodes [lrange $nodes 0 end-1]
         lappend properties body=$body b=0

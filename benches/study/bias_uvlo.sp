@@ -10,7 +10,7 @@ ren en_src EN 1k
 vref vref_src 0 0.6
 rref vref_src VREF 10k
 
-xdut vin 0 DVDD EN VREF reference_soft enable_vin enable_vin_n bias_ea bias_shift bias_compare threshold
+xdut vin 0 DVDD EN VREF reference_soft enable_vin enable_vin_n bias_ea bias_shift bias_compare bias_sense threshold
 + lovar_bias
 
 xea bias_ea bias_ea 0 0 sg13_hv_nmos w=2u l=2u

@@ -1,7 +1,9 @@
 lovar_pass in the large state: gate_small to gate_large transfer of the drive path
 .include spice/lovar.spice
 
-xdut vin 0 vout gate_small gate_large sense threshold bias_shift bias_compare enable_vin enable_vin_n lovar_pass
+xdut vin 0 vout gate_small gate_large sense_small_drain sense_large_drain sense threshold bias_shift bias_compare enable_vin enable_vin_n lovar_pass
+vsense_small sense_small_drain 0 1.2
+vsense_large sense_large_drain 0 1.2
 
 vvin vin 0 {vdd}
 vout vout 0 1.2

@@ -1,5 +1,5 @@
 .subckt lovar_bias VIN VSS DVDD EN VREF reference_soft enable_vin enable_vin_n bias_ea bias_shift bias_compare
-+ threshold
++ bias_sense threshold
 
 * enable in the dvdd domain
 XMD1 en_dvdd_n EN VSS VSS sg13_lv_nmos w=1u l=0.13u ; minimum inverter, dvdd never exceeds 1.32 V
@@ -90,6 +90,9 @@ XMO6 bias_compare enable_vin_n compare_drain VIN sg13_hv_pmos w=2u l=0.45u ; ser
 XMO7 ea_drain enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; steers to VSS while disabled, so the drain never swings from VIN
 XMO8 shift_drain enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; steers to VSS while disabled
 XMO9 compare_drain enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; steers to VSS while disabled
+XMO10 sense_bias_drain pgate VIN VIN sg13_hv_pmos w=4u l=4u ; one unit, 0.25 uA for the sense cascode reference
+XMO11 bias_sense enable_vin_n sense_bias_drain VIN sg13_hv_pmos w=2u l=0.45u ; series switch
+XMO12 sense_bias_drain enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; steers to VSS while disabled
 
 * soft start
 XMS1 soft_in enable_vin VREF VSS sg13_hv_nmos w=2u l=0.45u ; series switch, open without VIN

@@ -1,21 +1,32 @@
-.subckt lovar_dynamic_bias VIN VSS VOUT gate_small gate_large boost sense enable_vin
+.subckt lovar_dynamic_bias VIN VSS VOUT sense_small_drain sense_large_drain bias_sense boost sense enable_vin
 
-* sense devices, 1/200 of each pass device
-XMS1 sense_drain gate_small VIN VIN sg13_hv_pmos w=1.6u l=0.4u ng=1 ; 320 um of MP1 over 200
-XMS2 sense_drain gate_large VIN VIN sg13_hv_pmos w=12.8u l=0.4u ng=1 ; 2560 um of MP2 over 200
+* cascodes to the level of VOUT
+XMSC1 mirror_small vout_ref sense_small_drain VIN sg13_hv_pmos w=5u l=0.4u ng=1 ; MP1's sense, 25 uA at most
+XMSC2 mirror_large vout_ref sense_large_drain VIN sg13_hv_pmos w=20u l=0.4u ng=4 ; MP2's sense, wide so its vsg stays near threshold at 100 uA
+XMSD vout_ref vout_ref VOUT VIN sg13_hv_pmos w=2u l=0.4u ng=1 ; reference diode one vsg below VOUT
+XMB0 bias_sense bias_sense VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; diode for the 0.25 uA from the bias block
+XMN3 vout_ref bias_sense VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; fixed current, so the cascodes have no zero-current state
 
-* cascode to the level of VOUT
-XMSC sense_mirror vout_ref sense_drain VIN sg13_hv_pmos w=20u l=0.4u ng=4 ; wide, so its vsg stays near threshold
-XMSD vout_ref vout_ref VOUT VIN sg13_hv_pmos w=2u l=0.4u ng=1 ; one tenth of XMSC at a tenth of the current
+* mirrors
+XMN0A mirror_small mirror_small VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry MP1's sense current
+XMN0B mirror_large mirror_large VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry MP2's sense current
+XMN2A sense mirror_small VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit; the narrow sense finger of MP1 reads about twice its width ratio, which this halves
+XMN2B sense mirror_large VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit, summed with MP1's share for the comparator
 
-* mirror
-XMN0 sense_mirror sense_mirror VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry the whole sense current
-XMN1 boost_drain sense_mirror VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ; long, so the boost reaches about 2 uA at 20 mA and the EA runs at three times its idle current
-XME boost enable_vin boost_drain VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the boost while disabled
-XMN2 sense sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit; the narrow sense finger of MP1 reads about twice its width ratio, which this halves
-XMN3 vout_ref sense_mirror VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit biases the cascode reference
+* boost from MP1's share only
+* MP1's current sets the gate node's gm that the cb loop sees, while MP2 sits behind its slow gate path.
+* The boost follows the load only slowly: a fast boost lifts the folding sinks before the ea's pmos
+* mirror follows, pulls gate_small down and raises MP1's current, a loop that oscillates at light load.
+XRB1 mirror_small boost_filter_a VSS rhigh w=0.5u l=256u ; three segments, 2 MOhm with XCBF
+XRB2 boost_filter_a boost_filter_b VSS rhigh w=0.5u l=256u ; filter corner near 16 kHz
+XRB3 boost_filter_b boost_gate VSS rhigh w=0.5u l=256u ; segment
+XCBF boost_gate VSS cap_cmim w=58u l=58u ; 5 pF
+XMN1 boost_drain boost_gate VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units, MP1's sense current into the ea master
+XML boost_limit bias_sense boost_drain VSS sg13_hv_nmos w=80u l=2u ng=8 ; 40 units of the 0.25 uA diode, so the boost saturates near 10 uA
+XME boost enable_vin boost_limit VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the boost while disabled
 
 * wire loads
-C1 sense_drain VSS 10f ; wire load estimate
+C1 sense_small_drain VSS 10f ; wire load estimate
+C3 sense_large_drain VSS 10f ; wire load estimate
 C2 sense VSS 20f ; wire load estimate, run to the comparator
 .ends lovar_dynamic_bias

@@ -2,11 +2,13 @@
 
 * bias input
 XMNB0 bias_ea bias_ea VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; diode for the 1 uA from the bias block
-XMNB1 boost bias_ea VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 1:1 copy into the master diode
-XMPB0 boost boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; master diode, fed by the bias block and the boost from the dynamic bias
+XMNB1 boost bias_ea VSS VSS sg13_hv_nmos w=2u l=2.7u ng=1 ; 0.75 uA into the master diode, for the no-load current
+XMPB0 boost boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; master diode of the folded branches, fed by the bias block and the boost from the dynamic bias
 
 * tail
-XMPT tail boost VIN VIN sg13_hv_pmos w=20u l=1u ng=2 ; two units, 2 uA idle, so that each folded branch keeps two units for the cascode gm that damps the cb loop
+XMNB7 tail_bias bias_ea VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; half copy, 0.5 uA into the tail diode
+XMPB5 tail_bias tail_bias VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; tail diode, bias block only, so gm_ea and the outer crossover stay fixed under load
+XMPT tail tail_bias VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one unit, 0.5 uA, so gm_ea is small enough for cb to hold the zero-load pole above the crossover
 
 * input pair
 XM1 fold_a feedback tail tail sg13_lv_pmos w=8u l=1u ng=2 ; weak inversion for gm/I, 1 mV offset sigma
@@ -30,21 +32,32 @@ XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; mirror, diode through
 XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; matched to XMPM1
 XMPC1 out_a vcp mirror_a VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; mirror cascode
 XMPC2 gate_small vcp mirror_b VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; output cascode
-XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1 ; weak diode sets vcp one vsg plus margin below VIN
+XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; about a tenth of the cascode's density, so vcp leaves the mirror its saturation voltage from 1 to 13 uA a unit
 XMNB5 vcp vbh VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; one unit from the hv copy
 XMNB6 vbh vbh VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; hv diode for the vcp branch
 XMPB4 vbh boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one master unit
 
 * compensation
-XCB VOUT fold_b cap_cmim w=26u l=26u ; cb of 1 pF into the output cascode source, small enough to damp the cb loop
+XCB VOUT fold_b cap_cmim w=37u l=37u ; cb of 2 pF into the output cascode source, sets the zero-load pole above the crossover
 
 * power down
 XMPD1 gate_small release VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 ; holds the pass gate at VIN until the release, sourcing the cascode current meanwhile
 XMPD2 boost enable_vin VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 ; turns every pmos source off
+XMPD4 tail_bias enable_vin VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 ; turns the tail off
 XMPD3 vcp enable_vin VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1 ; cascode gate to VIN
 XMND1 tail enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; clamps the tail and the input well
 XMND2 vbn enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; sinks off
 XMND3 vbh enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; vcp branch off
+
+* release discharge
+* Once VOUT overshoots, the ea drives gate_small into VIN and MP1 stops; the mirror's output current then
+* spills through XMCATCH into a mirror that discharges VOUT. In regulation gate_small sits at least
+* 0.2 V below the catch threshold, so the path draws no current but its 0.5 uA reference.
+XMNR catch_ref bias_ea VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; half copy, 0.5 uA into the catch reference
+XMPR catch_ref catch_ref VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; catch reference, fixed so that the boost cannot lower it
+XMCATCH release_catch catch_ref gate_small VIN sg13_hv_pmos w=2u l=0.5u ng=1 ; conducts once gate_small is within a threshold of VIN
+XMRD release_catch release_catch VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; diode for the spilled current
+XMRO VOUT release_catch VSS VSS sg13_hv_nmos w=20u l=1u ng=20 ; twenty units, about 60 uA from VOUT after a release
 
 * delayed release of the pass gate
 * The output is held at VIN for about 1.5 us after enable, so that cb charges through the cascode
@@ -57,8 +70,4 @@ XMRL4 release_n release_ramp VSS VSS sg13_hv_nmos w=1u l=0.45u ; inverter
 XMRL5 release release_n VIN VIN sg13_hv_pmos w=1u l=0.45u ; inverter
 XMRL6 release release_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; inverter
 
-* wire loads
-C1 fold_b VSS 20f ; wire load estimate, cb to cascode
-C2 gate_small VSS 30f ; wire load estimate, ea to pass array
-C3 tail VSS 10f ; wire load estimate
 .ends lovar_ea

@@ -1,5 +1,5 @@
-.subckt lovar_pass VIN VSS VOUT gate_small gate_large sense threshold bias_shift bias_compare enable_vin
-+ enable_vin_n
+.subckt lovar_pass VIN VSS VOUT gate_small gate_large sense_small_drain sense_large_drain sense threshold bias_shift bias_compare
++ enable_vin enable_vin_n
 
 * small pass device
 XMP1 VOUT gate_small VIN VIN sg13_hv_pmos w=320u l=0.4u ng=16 ; 16 unit fingers, above 5 mA at ss_cold with the gate at 0.3 V, and enough replica current to pull gate_large down in dropout
@@ -13,6 +13,10 @@ XMP2E VOUT gate_large VIN VIN sg13_hv_pmos w=320u l=0.4u ng=16 ; unit row
 XMP2F VOUT gate_large VIN VIN sg13_hv_pmos w=320u l=0.4u ng=16 ; unit row
 XMP2G VOUT gate_large VIN VIN sg13_hv_pmos w=320u l=0.4u ng=16 ; unit row
 XMP2H VOUT gate_large VIN VIN sg13_hv_pmos w=320u l=0.4u ng=16 ; unit row
+
+* sense devices, 1/200 of each pass device, inside the array
+XMSENSE1 sense_small_drain gate_small VIN VIN sg13_hv_pmos w=1.6u l=0.4u ng=1 ; 320 um of MP1 over 200
+XMSENSE2 sense_large_drain gate_large VIN VIN sg13_hv_pmos w=12.8u l=0.4u ng=1 ; 2560 um of MP2 over 200
 
 * shifter bias
 XMB1 bias_shift bias_shift VSS VSS sg13_hv_nmos w=2u l=2u ; 0.5 uA from the bias block
@@ -67,7 +71,4 @@ XML4 nand_mid enable_vin VSS VSS sg13_hv_nmos w=2u l=0.5u ; nand with enable
 XML5 large_on large_on_n VIN VIN sg13_hv_pmos w=4u l=0.4u ; drives the switch gates
 XML6 large_on large_on_n VSS VSS sg13_hv_nmos w=2u l=0.5u ; drives the switch gates
 
-C1 gate_large VSS 50f ; wire load estimate
-C2 gate_small VSS 30f ; wire load estimate
-C3 sense VSS 10f ; wire load estimate
 .ends

@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# Stability bench: ac loop gains of the outer loop (at feedback) and the inner loop (in series with cb)
+# at zero load, just below switch-in (small state), just above switch-out (large state) and 20 mA.
+#
+# The whole regulator's dc operating point does not solve from scratch, so each copy is first
+# settled by a transient, and its node voltages there become the nodesets of the operating point
+# that the ac runs linearise. The nodesets also set the handover comparator's state in the
+# hysteresis band. Switch-in and switch-out come from a slow ramp on a copy of their own.
+
+set root [pwd]
+source [file join $root benches lib margin.tcl]
+source [file join $root benches lib ngspice.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd $env(SIGNOFF_VDD)
+
+proc deck_head {title} {
+    global header netlist root
+    return [join [list $title \
+        ".include $header" ".include $netlist" \
+        ".include [file join $root spice lovar.spice]" \
+        ".include [file join $root benches lib load.spice]" \
+        ".include [file join $root benches lib pins.spice]" \
+        ".include [file join $root benches lib probed.spice]" \
+        ".param code=16" \
+        ".options method=gear reltol=1e-4"] \n]
+}
+
+# switch-in and switch-out
+set search [deck_head "lovar stability: handover thresholds on a slow ramp"]
+append search {
+vin VIN 0 pwl(0 0 1u {vdd})
+vdvdd DVDD 0 pwl(0 0 1u {dvdd})
+ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
+xpins VREF DVDD EN T4 T3 T2 T1 T0 en_pulse pins
+xs VIN 0 VOUT VREF DVDD EN T4 T3 T2 T1 T0 lovar
+cl VOUT 0 100p
+iload 0 load pwl(0 30u 60u 30u 160u 300u 260u 30u)
+xload VOUT load load_sink
+.control
+save v(VIN) v(xs.xpass.large_on)
+tran 50n 270u uic
+let half = v(VIN)[length(time)-1]/2
+meas tran t_on when v(xs.xpass.large_on)=$&half rise=1 from=55u
+meas tran t_off when v(xs.xpass.large_on)=$&half fall=1 from=160u
+let i_on_ma = 0.3 + 2.7*(t_on - 60e-6)/100e-6
+let i_off_ma = 3 - 2.7*(t_off - 160e-6)/100e-6
+echo "i_on_ma = $&i_on_ma"
+echo "i_off_ma = $&i_off_ma"
+.endc
+.end
+}
+set found [ngspice::run $folder search $search {i_on_ma i_off_ma}]
+set i_on [dict get $found i_on_ma]
+set i_off [dict get $found i_off_ma]
+puts "i_on_ma = $i_on"
+puts "i_off_ma = $i_off"
+
+# loads in bench current (a tenth of the load): ramps that reach each state from its own side
+set small [expr {0.9 * $i_on * 1e-4}]
+set large [expr {1.1 * $i_off * 1e-4}]
+set loads [list \
+    noload "dc 0" \
+    handover_small "dc $small pwl(0 0 20u 0 60u $small)" \
+    handover_large "dc $large pwl(0 0 20u 0 21u 300u 40u 300u 50u $large)" \
+    full "dc 2m pwl(0 0 20u 0 21u 2m)"]
+
+proc copies {outer_v outer_i inner_v inner_i} {
+    global loads
+    set text {
+.subckt probed_copy VIN DVDD en load
+xpins VREF DVDD EN T4 T3 T2 T1 T0 en pins
+xreg VIN 0 VOUT VREF DVDD EN T4 T3 T2 T1 T0 DIV EA CB lovar_probed
+cl VOUT 0 100p
+xload VOUT load load_sink
+vouter EA DIV dc 0 ac @OUTER_V@
+iouter 0 EA dc 0 ac @OUTER_I@
+vinner CB VOUT dc 0 ac @INNER_V@
+iinner 0 CB dc 0 ac @INNER_I@
+.ends probed_copy
+vin VIN 0 dc {vdd} pwl(0 0 1u {vdd})
+vdvdd DVDD 0 dc {dvdd} pwl(0 0 1u {dvdd})
+ven en_pulse 0 dc {dvdd} pwl(0 0 2u 0 2.01u {dvdd})
+}
+    set text [string map [list @OUTER_V@ $outer_v @OUTER_I@ $outer_i @INNER_V@ $inner_v @INNER_I@ $inner_i] $text]
+    set k 0
+    foreach {name load} $loads {
+        append text "iload_$k 0 load_$k $load\n"
+        append text "x$k VIN DVDD en_pulse load_$k probed_copy\n"
+        incr k
+    }
+    return $text
+}
+
+# settle every copy, keep the last point
+set settle [deck_head "lovar stability: settled copies"]
+append settle [copies 0 0 0 0]
+append settle {
+.control
+set filetype=ascii
+tran 50n 100u 99.9u 50n uic
+write settled.raw
+.endc
+.end
+}
+ngspice::run $folder settle $settle {}
+set nodesets [ngspice::nodesets [file join $folder settled.raw]]
+
+# ac runs: voltage and current injection at each probe
+set vectors {}
+set k 0
+foreach {name load} $loads {
+    lappend vectors v(x$k.DIV) v(x$k.EA) i(v.x$k.vouter) v(x$k.VOUT) v(x$k.CB) i(v.x$k.vinner)
+    incr k
+}
+set runs {outer_v {1 0 0 0} outer_i {0 1 0 0} inner_v {0 0 1 0} inner_i {0 0 0 1}}
+foreach {run magnitudes} $runs {
+    set ac [deck_head "lovar stability: ac run $run"]
+    append ac [copies {*}$magnitudes]
+    append ac $nodesets\n
+    append ac ".control\nop\n"
+    append ac "let large_on_level = v(x1.xreg.xpass.large_on)\n"
+    set k 0
+    foreach {name load} $loads {
+        append ac "let state_$k = v(x$k.xreg.xpass.large_on) gt (v(VIN)/2)\n"
+        append ac "echo \"state_$k = \$&state_$k\"\n"
+        append ac "let vout_$k = v(x$k.VOUT)\n"
+        append ac "echo \"vout_$k = \$&vout_$k\"\n"
+        incr k
+    }
+    append ac "ac dec 40 100 1g\n"
+    append ac "set wr_vecnames=false\n"
+    append ac "wrdata ac_$run.txt [join $vectors]\n"
+    append ac ".endc\n.end\n"
+    set printed [ngspice::run $folder ac_$run $ac {state_0 state_1 state_2 state_3 vout_0 vout_1 vout_2 vout_3}]
+    if {$run eq "outer_v"} {
+        set k 0
+        foreach {name load} $loads {
+            puts "state_$name = [dict get $printed state_$k]"
+            puts "vout_op_${name}_v = [dict get $printed vout_$k]"
+            incr k
+        }
+    }
+}
+
+# loop gains and their margins
+set columns [llength $vectors]
+set tables {}
+foreach {run magnitudes} $runs {
+    lappend tables [margin::read_table [file join $folder ac_$run.txt] $columns]
+}
+set k 0
+foreach {name load} $loads {
+    lassign [margin::probe_gains $tables $k] outer_gain inner_gain
+    set a [margin::figures $outer_gain]
+    set b [margin::figures $inner_gain]
+    puts "pm_outer_${name}_deg = [format %.2f [dict get $a phase_margin]]"
+    puts "pm_inner_${name}_deg = [format %.2f [dict get $b phase_margin]]"
+    puts "pm_${name}_deg = [format %.2f [expr {min([dict get $a phase_margin], [dict get $b phase_margin])}]]"
+    puts "gm_${name}_db = [format %.2f [expr {min([dict get $a gain_margin], [dict get $b gain_margin])}]]"
+    puts "fu_outer_${name}_hz = [format %.4g [dict get $a unity_hz]]"
+    puts "fu_inner_${name}_hz = [format %.4g [dict get $b unity_hz]]"
+    incr k
+}

@@ -8,9 +8,10 @@ a 320 um sg13_hv PMOS (MP1) carries light loads alone, and a 2560 um array of th
 below about 0.8 mA. The boundary comes from the breakup criterion (doc/breakup.md): one full-size
 pass device deviates most per mA of step below 1 mA.
 
-This is the first cut on transistors, simulated from the schematics. Corners beyond the figures below,
-mismatch, layout, the trim logic, the tester procedure, the model and the datasheet are not done yet;
-signoff/pending lists every one of them.
+The whole regulator is on transistors and runs at tt, ss_cold and ff_hot. lovar_ea and lovar_pass are
+drawn in Magic and signed off from their extracted netlists; the other three cells are simulated from
+their schematics. The trim logic, the tester procedure, the model and the datasheet are not done yet,
+and several rows still miss; signoff/pending lists every one of them with its figure.
 
 ## Block diagram
 
@@ -24,11 +25,11 @@ signoff/pending lists every one of them.
  │ lockout, soft │                 │ cb to VOUT │            │ park switch           │  │
  │ start, thresh.├─ bias_shift, bias_compare, threshold ────►│                       │  │
  └───────────────┘                 └──▲────▲────┘            └──┬─────────────▲──────┘  │
-                                      │    │ boost    gate_small,│             │ sense   │
-                                      │    │          gate_large ▼             │         │
+                                      │    │ boost      sense drains ▼             │ sense   │
+                                      │    │                                   │         │
                                       │    │           ┌───────────────────────┴──┐      │
                                       │    └───────────┤   lovar_dynamic_bias     │      │
-                                      │ feedback       │ 1/200 sense of MP1, MP2  │      │
+                                      │ feedback       │ sense cascodes, mirrors  │      │
  DVDD, TRIM[4:0]        ┌─────────────┴──┐             └──────────────────────────┘      │
  ──────────────────────►│ lovar_divider  │◄──────────────────────────────────────────────┘
                         │ rppd, 32 taps  │
@@ -38,14 +39,16 @@ signoff/pending lists every one of them.
 | cell | contents |
 |---|---|
 | lovar_bias | EN level shifter that reads off without DVDD, constant-gm reference, bias good, lockout, soft start of VREF (tau 3.3 us), bias currents, threshold current from reference_soft across rppd |
-| lovar_ea | folded cascode with an lv PMOS pair in its own well, cb of 1 pF into the output cascode's source, boost into the master diode that scales every branch, delayed release of the pass gate at enable |
-| lovar_dynamic_bias | sense devices at 1/200 of MP1 and MP2, cascoded to VOUT's level, mirrored into the EA's boost and the comparator's sense |
-| lovar_pass | MP1, MP2, replica shifter with a 30 kOhm gate resistor and a 16 uA turn-off pull-up, current comparator with 3:2 hysteresis, park switch |
+| lovar_ea | folded cascode with an lv PMOS pair in its own well (0.5 uA tail), cb of 2 pF into the output cascode's source, boost into the master diode that scales the folded branches, release path that discharges VOUT while the pass gate sits at VIN, delayed release of the pass gate at enable |
+| lovar_dynamic_bias | cascodes of the two sense drains to VOUT's level, referenced from a fixed bias current; MP1's share mirrored through a 16 kHz filter and a limiter into the EA's boost, both shares summed into the comparator's sense |
+| lovar_pass | MP1, MP2 and their 1/200 sense fingers in one array of the unit finger, replica shifter with a 30 kOhm gate resistor and a 16 uA turn-off pull-up, current comparator with 3:2 hysteresis, park switch |
 | lovar_divider | rppd string with 32 taps, 4 by 8 tap tree, five DVDD to VIN latches, cap_cmim feedforward |
 
 Each cell is a hand-written SPICE subcircuit under xschem/source, from which xschem/schematic.tcl
 types out the xschem schematic and symbol (committed, with the size reason of each device beside it);
-the build netlists those schematics with xschem. spice/lovar.spice is the top level.
+the build netlists those schematics with xschem. spice/lovar.spice is the top level. layout/lovar_ea.tcl
+and layout/lovar_pass.tcl draw the two drawn cells in Magic from the kit's device generators (pictures
+in doc/lovar_ea.png and doc/lovar_pass.png, made by layout/snapshot.py with `make pictures`).
 
 ## Results
 
@@ -92,5 +95,7 @@ lovar_ea and steps the load from zero to 0.1 up to 20 mA with 1 us edges. Its cr
 about 640 mV/mA at 0.1 mA to about 130 mV/mA at 1 mA and 28 mV/mA at 20 mA (doc/breakup.md), so the
 large device serves badly below about 1 mA and well above it. MP1 is therefore sized for the loads
 below the knee and for its own ceiling during the handover (DR1), and the thresholds are put where
-the criterion has flattened: switch-in at 1.2 mA and switch-out at 0.8 mA nominal, a ratio of 1.5
-that keeps a crossing from chattering.
+the criterion has flattened: switch-in at 1.2 mA and switch-out at 0.8 mA as the design's aim, a ratio
+of 1.5 that keeps a crossing from chattering. The comparator's threshold currents and MP1's sense
+finger, which reads about 1.1 times its width ratio, put the measured thresholds at 1.40 and 0.83 mA
+at tt (stability bench's search, schematic), within the 25% that the plan allows.
