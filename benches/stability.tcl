@@ -61,11 +61,13 @@ puts "i_off_ma = $i_off"
 # loads in bench current (a tenth of the load): ramps that reach each state from its own side
 set small [expr {0.9 * $i_on * 1e-4}]
 set large [expr {1.1 * $i_off * 1e-4}]
+# the bench current starts from 1 nA, not zero, because the sink's diode node has no conductance at
+# zero current and the ramp's first step stalled the time step there
 set loads [list \
     noload "dc 0" \
-    handover_small "dc $small pwl(0 0 20u 0 60u $small)" \
-    handover_large "dc $large pwl(0 0 20u 0 21u 300u 40u 300u 50u $large)" \
-    full "dc 2m pwl(0 0 20u 0 21u 2m)"]
+    handover_small "dc $small pwl(0 1n 20u 1n 60u $small)" \
+    handover_large "dc $large pwl(0 1n 20u 1n 21u 300u 40u 300u 50u $large)" \
+    full "dc 2m pwl(0 1n 20u 1n 21u 2m)"]
 
 proc copies {outer_v outer_i inner_v inner_i} {
     global loads

@@ -4,7 +4,7 @@ lovar production trim at 27 C, 2.5 V and 1 mA: VOUT at the middle code, then eve
 .include benches/lib/pins.spice
 .include benches/lib/trim_steps.spice
 .param code=16
-.options method=gear reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u 2.5)
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})

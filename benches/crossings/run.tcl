@@ -1,5 +1,6 @@
 # runs every bench of benches/crossings/crossings.toml at every crossing and writes doc/crossings.md
-# (generated: rerun with `make crossings`)
+# (generated: rerun with `make crossings`; `tclsh benches/crossings/run.tcl report` rewrites the file
+# from the logs of the last runs)
 
 set config benches/crossings/crossings.toml
 set corners {slow_cold fast_hot_low_supply slow_mos_fast_passives fast_mos_slow_passives}
@@ -27,6 +28,11 @@ proc finish {channel key log} {
         dict set results $key [list $status $message]
         set running [lsearch -all -inline -not -exact $running $key]
     }
+}
+if {[lindex $argv 0] eq "report"} {
+    set queue {}
+    set oldest [lindex [lsort -integer [lmap log [glob build/crossings/*.log] {file mtime $log}]] 0]
+    set started "[clock format $oldest -format {%Y-%m-%d %H:%M UTC} -gmt 1] or earlier"
 }
 while {[llength $queue] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $queue]} {
@@ -66,8 +72,8 @@ foreach corner $corners {
         }
         set figures ""
         regexp -line "^$bench $corner: (.*)$" $text -> figures
-        set rows [regexp -all -inline -line {^row \S+, (?:met|missed)[^\n]*} $text]
-        if {$figures eq ""} {
+        set rows [regexp -all -inline -line {^row \S+, (?:met|missed|not measured)[^\n]*} $text]
+        if {$figures eq "" || [regexp {exit code|Error} $figures]} {
             set verdict "no figures: the run stopped (see its log)"
         } elseif {[llength $rows] == 0} {
             set verdict "ran"

@@ -22,7 +22,7 @@ XRB2 boost_filter_a boost_filter_b VSS rhigh w=0.5u l=256u ; filter corner near 
 XRB3 boost_filter_b boost_gate VSS rhigh w=0.5u l=256u ; segment
 XCBF boost_gate VSS cap_cmim w=58u l=58u ; 5 pF
 XMN1 boost_drain boost_gate VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units, MP1's sense current into the ea master
-XML boost_limit bias_sense boost_drain VSS sg13_hv_nmos w=80u l=2u ng=8 ; 40 units of the 0.25 uA diode, so the boost saturates near 10 uA
+XML boost_limit bias_sense boost_drain VSS sg13_hv_nmos w=24u l=2u ng=4 ; 12 units of the 0.25 uA diode, so the boost saturates near 3 uA, where the ea's cascode bias still leaves the input pair its headroom
 XME boost enable_vin boost_limit VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; opens the boost while disabled
 
 * wire loads

@@ -1,0 +1,11 @@
+# Crossings: 20 mA does not regulate at ff, 105 C and VIN 1.8 V
+
+The corner crossings (doc/crossings.md) ran each block's shortest bench at four crossings of the
+specification's ranges. Three of them passed the load-step bench (150 to 156 mV). At fast and hot with
+the lowest supply (ff, 105 C, VIN 1.8 V) the level before the 20 mA edges sagged to 0.998 V and the
+20 to 0 mA release peaked at 1.79 V, a deviation of 794 mV, with the release path needing 10 us to
+bring VOUT back. The same bench at ff_hot with VIN 3.3 V and at slow and cold with VIN 1.8 V held.
+
+Not mended yet. The case is kept as a pending row. The first things to probe are gate_large and the
+replica current at 20 mA there, since MP2's drive path sets the large state's floor at low VIN, and
+the release catch's reference, whose margin to the regulated gate level shrinks when hot.

@@ -1,0 +1,16 @@
+# lovar_ea: DC gain below its own row, and a jump at ss_cold
+
+The EA's own row in signoff/lovar_ea.toml asks for 60 dB from feedback to gate_small with MP1's gate
+as the load. The drawn cell's first configuration measured 57.4 dB at tt before the loop change; with
+the tail cut from 2 to 0.5 uA for the zero-load margin, gm_ea fell about four times and the gain to
+49.3 dB at tt and 48.2 dB at ff_hot (ea bench, schematic, build/runs/ea_tt and ea_ff_hot).
+
+At ss_cold the block's DC transfer jumps: the output crosses 0.2 V around its balance point within
+one 10 uV step of the input, at an input offset of about -30 mV, and an operating point at the balance
+lands about 0.65 V away from the swept one. The bench now reads the gain from the sweep over 0.2 V of
+output and stops without a figure where the output jumps, so the row shows no value at ss_cold rather
+than a false one. The cause has not been found yet; the release catch and the PMOS cascode bias at
+1.8 V are the first places to probe.
+
+Not fixed. The gain can come back through longer cascodes in the folded branches without touching
+gm_ea, which the zero-load margin needs small.
