@@ -2,7 +2,7 @@ lovar ringing: closed-loop steps of 5% of the load with 100 ns edges at each sta
 * A first transient on a copy of its own finds switch-in and switch-out. Then the small-state load
 * rises slowly to just below switch-in, the large-state load visits 3 mA and settles just above
 * switch-out, and every copy takes a 5% step up at 80 us and back at 90 us (20 uA at zero load).
-* The loaded copies' bench currents start from 1 nA, because the sink's diode node has no conductance
+* Every copy's bench current is at least 1 nA, because the sink's diode node has no conductance
 * at zero current and the first step of a ramp from zero stalls the time step there.
 .include spice/lovar.spice
 .include benches/lib/load.spice
@@ -29,7 +29,7 @@ cl VOUT 0 100p
 xload VOUT load load_sink
 .ends step_copy
 
-iload_0 0 l0 pwl(0 0 80u 0 80.1u 2u 90u 2u 90.1u 0)
+iload_0 0 l0 pwl(0 1n 80u 1n 80.1u 2u 90u 2u 90.1u 1n)
 iload_1 0 l1 pwl(0 1n 20u 1n 60u {i_small} 80u {i_small} 80.1u {1.05*i_small} 90u {1.05*i_small}
 + 90.1u {i_small})
 iload_2 0 l2 pwl(0 1n 20u 1n 21u 300u 40u 300u 50u {i_large} 80u {i_large} 80.1u {1.05*i_large}

@@ -25,7 +25,7 @@ proc deck_head {title} {
         ".include [file join $root benches lib pins.spice]" \
         ".include [file join $root benches lib probed.spice]" \
         ".param code=16" \
-        ".options method=gear reltol=1e-4"] \n]
+        ".options method=trap trtol=1 reltol=1e-4"] \n]
 }
 
 # switch-in and switch-out
@@ -61,10 +61,10 @@ puts "i_off_ma = $i_off"
 # loads in bench current (a tenth of the load): ramps that reach each state from its own side
 set small [expr {0.9 * $i_on * 1e-4}]
 set large [expr {1.1 * $i_off * 1e-4}]
-# the bench current starts from 1 nA, not zero, because the sink's diode node has no conductance at
-# zero current and the ramp's first step stalled the time step there
+# every bench current is at least 1 nA (10 nA of load), because the sink's diode node has no
+# conductance at zero current and stalled the time step there
 set loads [list \
-    noload "dc 0" \
+    noload "dc 1n" \
     handover_small "dc $small pwl(0 1n 20u 1n 60u $small)" \
     handover_large "dc $large pwl(0 1n 20u 1n 21u 300u 40u 300u 50u $large)" \
     full "dc 2m pwl(0 1n 20u 1n 21u 2m)"]
