@@ -142,6 +142,9 @@ foreach {run magnitudes} $runs {
         foreach {name load} $loads {
             puts "state_$name = [dict get $printed state_$k]"
             puts "vout_op_${name}_v = [dict get $printed vout_$k]"
+            if {abs([dict get $printed vout_$k] - 1.2) > 0.1} {
+                error "the operating point of copy $name has VOUT at [dict get $printed vout_$k] V, not in regulation, so its loop gain would describe another state"
+            }
             incr k
         }
     }

@@ -165,8 +165,8 @@ corner is named; the sign-off run of every corner is summarised in the README.
        16 kHz filter and a limiter near 10 uA; three recorded attempts in the design note on
        load-tracking compensation
      - stability and ringing rows at every corner
-     - zero load met (80 deg at tt); 34, 35 and 43 deg at the handover loads and 20 mA, listed in
-       signoff/pending after three attempts
+     - zero load met at tt and ff_hot (67 and 84 deg extracted); 26, 27 and 24 deg at the handover
+       loads and 20 mA at tt after the boost was limited near 3 uA, listed after three attempts
    * - DR16
      - The margins came from pulse injections with no known-answer case
      - serious
@@ -176,35 +176,36 @@ corner is named; the sign-off run of every corner is summarised in the README.
      - tests/margin.test in make test (known margins within 1 deg and unity within 3%, a doubled
        frequency, a flipped sign, a voltage run alone, both orders of three crossings, missing,
        garbled and truncated tables)
-     - 13 of 13 cases pass
+     - 14 of 14 cases pass; a loop gain with no unity crossing and an operating point out of
+       regulation now stop the bench (at ss_cold the operating point lands with VOUT near 0 V)
    * - DR17
      - A 20 to 0 mA release leaves VOUT high for microseconds
      - moderate
      - Release path in lovar_ea: the mirror's current that MP1 no longer takes spills through a
        catch device into a 1:20 NMOS discharge of VOUT, with a reference of its own
      - loadstep prints each release edge's overshoot; rows release_peak and release_recovery
-     - peak 1.33 V met; recovery 4.8 us against 2 us at tt, listed
+     - peak 1.32, 1.30 and 1.36 V met; recovery 3.0, 2.9 and 7.6 us against 2 us, listed
    * - DR18
      - The trim bench stops on one sample and prints the untrimmed VOUT twice
      - moderate
      - Gear integration and one value a name in the in-deck search, which the tester procedure will
        replace
      - vout_trimmed over 30 samples, the untrimmed spread row
-     - see the README's results for the sample count that ran
+     - each figure printed once; 5 of 30 samples still stop in the search, listed
    * - DR19
      - ss_cold, VIN 1.5 V: 20 mA at 0.3 V of dropout needs both gates near 0.35 V
      - moderate
      - The dropout bench prints gate_small_v and gate_large_v where VOUT has fallen 1%
      - dropout at ss_cold
-     - 452 mV of dropout at ss_cold with gate_large at 0.53 V and gate_small at 0.34 V before the
-       loop change; gate_large's floor is not yet low enough, listed
+     - 545 mV at ss_cold with gate_small at 0.45 V and gate_large at 0.63 V; gate_large's floor is
+       not low enough, listed
    * - DR20
      - t_handover_ns stopped at the comparator's edge, not at MP2 carrying current
      - moderate
      - The load-step bench reads MP2's current from a copy of MP2 on its terminal voltages and ends
        the figure where it reaches a tenth of the load; the comparator's edge is printed beside it
      - loadstep.t_handover_ns against 100 ns at every corner
-     - 184 ns at tt (comparator 84 ns), listed; MP1's ceiling row was not raised
+     - 205, 230 and 190 ns at the three corners, listed; MP1's ceiling row was not raised
 
 Review of the changed loop
 --------------------------
@@ -227,9 +228,11 @@ worked the changed loop with runs of its own. Its findings:
        mirror follows, a positive loop through MP1's gate that oscillates; neither stability probe
        sees it
      - serious
-     - 2 MOhm and 5 pF before the boost mirror, so the boost follows only the settled load
+     - 2 MOhm and 5 pF before the boost mirror, so the boost follows only the settled load; the
+       limiter was later cut to about 3 uA because a larger boost lifted the fold nodes
      - loadstep at every corner (0 to 1 mA edges pass through the light loads)
-     - no oscillation at tt after the filter (step 152 mV); no steady-load sweep bench yet
+     - no oscillation in the load-step bench at the three corners (126 to 165 mV); no steady-load
+       sweep bench yet
    * - DR22
      - tt, 20 uA: the cb loop's upper crossing has 35.5 deg and the output impedance peaks at
        2.8 MHz, because the boost is small against the master's base below 100 uA
@@ -243,10 +246,10 @@ worked the changed loop with runs of its own. Its findings:
      - moderate
      - None needed at tt: the measured switch-in is 1.40 mA and switch-out 0.83 mA
      - handover rows, loadstep.sense_ratio_1ma
-     - met at tt; corners in the README
+     - switch-in 1.42, 1.51 and 1.42 mA and ratio 1.70 to 1.83 at the three corners
    * - DR24
      - tt, zero load: Iq 19.8 uA against 20 uA
      - minor
      - The master's base current cut to 0.75 uA
      - iq row
-     - 17.8 uA at tt
+     - 17.3 uA at tt

@@ -151,6 +151,10 @@ test worst_first {the smallest margin is taken when it lies at the first crossin
     list [format %.1f [dict get $figures phase_margin]] [dict get $figures crossings]
 } -result {10.0 3}
 
+test no_crossing {a loop gain that never reaches unity has no margin and fails} -body {
+    margin::figures [synthetic {{1e4 -10 -20} {1e5 -20 -60} {1e6 -40 -120}}]
+} -returnCodes error -match glob -result {*never crosses unity*}
+
 # missing and garbled input
 test missing_table {a missing ac table fails} -body {
     margin::read_table [file join $work no_such_table.txt] 6

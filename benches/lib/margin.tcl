@@ -158,10 +158,7 @@ proc margin::figures {points} {
         }
     }
     if {$crossings == 0} {
-        # a loop that never reaches unity has no margin to read; above unity everywhere is unstable
-        if {[lindex $unwrapped 0 1] > 0} {
-            set phase_margin -999.0
-        }
+        error "the loop gain never crosses unity between [lindex $unwrapped 0 0] and [lindex $unwrapped end 0] Hz, so it has no margin to read"
     }
     dict create phase_margin $phase_margin gain_margin $gain_margin unity_hz $unity crossings $crossings
 }

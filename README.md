@@ -52,27 +52,37 @@ in doc/lovar_ea.png and doc/lovar_pass.png, made by layout/snapshot.py with `mak
 
 ## Results
 
-All figures come from one `signoff run signoff/lovar.toml` on the schematics (build/signoff/lovar,
-2026-12-24), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C). The run ended
-SIGNOFF FAIL. Every miss below is listed in signoff/pending.
+The figures come from one `signoff run signoff/lovar.toml` in the work tree (`make test`, build/signoff/lovar,
+2026-12-24), with lovar_ea and lovar_pass simulated from their extracted netlists (capacitance only) and the
+other cells from their schematics, at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C).
+The run ended SIGNOFF FAIL before its pending list was brought up to date; every miss below is now listed in
+signoff/pending. The stability figures at ss_cold are not valid: the bench's operating point landed with VOUT
+near 0 V there, and the bench now refuses such a point.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| VOUT after enable, 1 mA | 1.1996 V | met | 1.1993 V | 1.188 to 1.212 V at tt |
-| start-up from EN | met | 20.2 us (worst) | met | at most 100 us |
-| quiescent current | 18.6 uA | | | at most 20 uA |
-| largest step deviation (0 to 20 mA edge) | 213 mV | no value | 233 mV | at most 200 mV (missed) |
-| phase margin, no load | 18 deg | no value | 25 deg | at least 45 deg (missed) |
-| phase margin, 20 mA | 50 deg | no value | 46 deg | at least 45 deg |
-| ringing damping, no load | 0.18 | no value | 0.24 | at least 0.4 (missed) |
-| switch-in and switch-out | 1.39 and 0.82 mA | no switch-in | 1.39 and 0.80 mA | ratio at least 1.3 |
-| dropout at 20 mA | | 1565 mV | | at most 300 mV (missed) |
-| PSRR at 10 kHz, 20 mA | 71 dB | 1 dB | 77 dB | at least 40 dB (missed at ss_cold) |
-| lowest VOUT after trim | | 1.176 V | | at least 1.182 V (missed) |
-| parked MP2 off current | | | 0.099 uA | at most 1 uA |
+| VOUT after enable, 1 mA | 1.1998 V | 1.1986 V | 1.2009 V | 1.182 to 1.218 V |
+| start-up from EN, from VIN | 17.0, 22.3 us | 20.9, 27.9 us | 12.3, 16.3 us | at most 100 us |
+| start-up peak, lowest VOUT | 1.205 V, -0.2 mV | 1.203 V, -0.1 mV | 1.203 V, -0.1 mV | 1.26 V, -0.1 V |
+| quiescent current | 17.3 uA | | | at most 20 uA |
+| largest step deviation | 147 mV | 126 mV | 165 mV | at most 200 mV |
+| handover time to MP2 at a tenth of the load | 205 ns | 230 ns | 190 ns | at most 100 ns (missed) |
+| peak VOUT after a release, recovery to 2% | 1.317 V, 3.0 us | 1.302 V, 2.9 us | 1.360 V, 7.6 us | 1.4 V, 2 us (recovery missed) |
+| sensed over pass current at 1 and 20 mA (design ratio 1) | 1.12, 1.02 | 1.08, 0.97 | 1.15, 1.03 | 0.7 to 1.3 |
+| phase margin, no load | 67.4 deg | no valid value | 83.6 deg | at least 45 deg |
+| phase margin below switch-in, above switch-out, 20 mA | 25.5, 27.4, 23.8 deg | no valid value | 29.8, 32.0, 24.1 deg | at least 45 deg (missed) |
+| ringing damping, no load and 20 mA | 0.60, 0.14 | 0.47, 0.26 | 0.63, 0.16 | at least 0.4 (20 mA missed) |
+| switch-in and switch-out, ratio | 1.42 and 0.80 mA, 1.78 | 1.51 and 0.89 mA, 1.70 | 1.42 and 0.78 mA, 1.83 | ratio at least 1.3 |
+| dropout at 20 mA | | 545 mV | | at most 300 mV (missed) |
+| PSRR at 10 kHz, 0 and 20 mA | 59.2, 52.7 dB | 56.7, 27.3 dB | 40.2, 57.0 dB | at least 40 dB (20 mA missed at ss_cold) |
+| VOUT after trim over supply, temperature and load | 1.137 to 1.209 V | 1.179 to 1.205 V | 1.135 to 1.220 V | 1.182 to 1.218 V (missed) |
+| load regulation | 0.22 mV/mA | 0.20 mV/mA | 1.14 mV/mA | stretch 0.5 mV/mA |
+| MP1's ceiling at VOUT 1.0 V, parked array's off current | 29.1 mA, 0.16 nA | 8.3 mA, 0.1 pA | 61 mA, 0.116 uA | 5 mA at ss_cold, 1 uA |
+| lovar_ea DC gain (block's own row) | 49.3 dB | no value | 48.2 dB | at least 60 dB (missed) |
 
-At ss_cold the comparator never releases MP2, so MP1 alone carries the load and every large-state
-figure is missing there. That is the first fault to close in the next cut.
+The drawn cells are DRC clean in the kit's KLayout deck, LVS matched by netgen, and clean in the project's
+own LU.b and wide-metal checks (layout/rules). lovar_ea covers 9,286 um2 and lovar_pass 21,237 um2. The
+corner crossings of the specification, section 12, are in doc/crossings.md.
 
 ## Running it
 
@@ -81,10 +91,12 @@ the sign-off command `signoff`. Only a sign-off run whose last line is SIGNOFF P
 
 ```
 make sim     # the whole regulator at tt: start-up and load-step figures, doc/startup.png, doc/loadstep.png
-make test    # everything CI runs: netlists, schematic check, signoff run on each configuration
+make test    # everything CI runs: netlists, layouts, rule checks, tests, signoff run on each configuration
 ```
 
-`make breakup` reruns the breakup study and rewrites doc/breakup.md and doc/breakup.png. `make sim
+`make breakup` reruns the breakup study and rewrites doc/breakup.md and doc/breakup.png. `make crossings`
+runs the corner crossings outside CI and rewrites doc/crossings.md, and `make pictures` redraws the layout
+PNGs. `make sim
 CORNER=ss_cold` runs the same decks at another corner. .ci/run installs the Debian packages and calls
 `make test`.
 

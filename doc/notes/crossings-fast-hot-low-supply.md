@@ -9,3 +9,10 @@ bring VOUT back. The same bench at ff_hot with VIN 3.3 V and at slow and cold wi
 Not mended yet. The case is kept as a pending row. The first things to probe are gate_large and the
 replica current at 20 mA there, since MP2's drive path sets the large state's floor at low VIN, and
 the release catch's reference, whose margin to the regulated gate level shrinks when hot.
+
+Probing the same failure at ff_hot (VIN 3.3 V, 20 mA, schematic) showed vcn at 1.93 V and fold_b at
+0.97 V: the weak diode XMNB3 that sets vcn is sized for a few microamps, so the boost of about 12 uA
+hot lifted the fold nodes until the input pair's source-drain voltage was 0.08 V and the EA lost its
+gain. The boost limiter was then cut from about 10 to about 3 uA, which brought the ff_hot load-step
+deviation from 1100 to 175 mV (run build/runs/a4_ls_ff_hot, schematic). The crossings were run before
+that change and have not been rerun; the lasting fix is a cascode bias that tracks the branch current.

@@ -17,10 +17,12 @@ runs build/runs/stab_tt, a2_st_tt, a3c_stability_tt and the matching load-step r
 | 1 | tail 0.5 uA, cb 2 pF, boost 1.5 times MP1's sense current into the master diode, limiter near 10 uA | oscillates | | | | VOUT 1.0 to 1.7 V after the 0 to 1 mA edge |
 | 2 | as 1, boost a fortieth of MP1's sense current, release path | 68.5 deg | 27.1 deg | 27.9 deg | 39.7 deg | 147 mV |
 | 3 | as 1, boost one times MP1's sense current behind a 2 MOhm, 5 pF filter, master base 0.75 uA | 80.2 deg | 34.3 deg | 35.5 deg | 43.2 deg | 152 mV |
+| 3, limiter near 3 uA (extracted cells, make test) | as 3, boost limited near 3 uA after ff_hot lost regulation at 20 mA | 67.4 deg | 25.5 deg | 27.4 deg | 23.8 deg | 147 mV |
 
 Attempt 1 failed through a loop of its own, described in the note on the boost oscillation. Attempt
-3 stands: the zero-load row is met with margin, no-load Iq is 17.8 uA at tt, and the three loaded
-rows are still short of 45 deg.
+3 stands with its limiter cut near 3 uA: at ff_hot a boost of about 12 uA lifted the fold nodes until
+the input pair lost its headroom and 20 mA no longer regulated (note on the fast and hot crossing).
+The zero-load row is met, no-load Iq is 17.3 uA at tt, and the three loaded rows are short of 45 deg.
 
 ## Loop quantities of attempt 3
 
