@@ -10,7 +10,7 @@ XMN3 vout_ref bias_sense VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; fixed current, so
 * mirrors
 XMN0A mirror_small mirror_small VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry MP1's sense current
 XMN0B mirror_large mirror_large VSS VSS sg13_hv_nmos w=10u l=1u ng=10 ; ten units carry MP2's sense current
-XMN2A sense mirror_small VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit; the narrow sense finger of MP1 reads about twice its width ratio, which this halves
+XMN2A sense mirror_small VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit; MP1's narrow sense finger reads about 1.1 times its width ratio
 XMN2B sense mirror_large VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; one unit, summed with MP1's share for the comparator
 
 * boost from MP1's share only

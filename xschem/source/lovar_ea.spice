@@ -32,7 +32,7 @@ XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; mirror, diode through
 XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=8u l=1u ng=2 ; matched to XMPM1
 XMPC1 out_a vcp mirror_a VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; mirror cascode
 XMPC2 gate_small vcp mirror_b VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; output cascode
-XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; about a tenth of the cascode's density, so vcp leaves the mirror its saturation voltage from 1 to 13 uA a unit
+XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; about a tenth of the cascode's density, so vcp follows the boosted branch current
 XMNB5 vcp vbh VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; one unit from the hv copy
 XMNB6 vbh vbh VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; hv diode for the vcp branch
 XMPB4 vbh boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one master unit
@@ -51,13 +51,13 @@ XMND3 vbh enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; vcp branch off
 
 * release discharge
 * Once VOUT overshoots, the ea drives gate_small into VIN and MP1 stops; the mirror's output current then
-* spills through XMCATCH into a mirror that discharges VOUT. In regulation gate_small sits at least
-* 0.2 V below the catch threshold, so the path draws no current but its 0.5 uA reference.
+* spills through XMCATCH into a mirror that discharges VOUT. At tt the path raised no-load Iq by its
+* 0.5 uA reference and about 0.05 uA more; other corners were not measured.
 XMNR catch_ref bias_ea VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; half copy, 0.5 uA into the catch reference
 XMPR catch_ref catch_ref VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; catch reference, fixed so that the boost cannot lower it
 XMCATCH release_catch catch_ref gate_small VIN sg13_hv_pmos w=2u l=0.5u ng=1 ; conducts once gate_small is within a threshold of VIN
 XMRD release_catch release_catch VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; diode for the spilled current
-XMRO VOUT release_catch VSS VSS sg13_hv_nmos w=20u l=1u ng=20 ; twenty units, about 60 uA from VOUT after a release
+XMRO VOUT release_catch VSS VSS sg13_hv_nmos w=20u l=1u ng=20 ; twenty units of the spilled current
 
 * delayed release of the pass gate
 * The output is held at VIN for about 1.5 us after enable, so that cb charges through the cascode
