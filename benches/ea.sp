@@ -32,9 +32,10 @@ set num_threads=1
 * gain where MP1's gate sits 1 V below VIN
 let level = vin_level - 1.0
 
-* balance point from a DC sweep
+* balance point from a DC sweep, at its last crossing, because at ss_cold single points of the sweep
+* land on a second solution with gate_small high well below the balance
 dc vfeedback 0.57 0.63 10u
-meas dc balance when v(gate_small)=level
+meas dc balance when v(gate_small)=level cross=last
 let offset_mv = (balance - 0.6) * 1e3
 echo "offset_mv = $&offset_mv"
 
@@ -42,8 +43,8 @@ echo "offset_mv = $&offset_mv"
 * the balance lands on another solution at ss_cold
 let level_low = level - 0.1
 let level_high = level + 0.1
-meas dc input_low when v(gate_small)=level_low
-meas dc input_high when v(gate_small)=level_high
+meas dc input_low when v(gate_small)=level_low cross=last
+meas dc input_high when v(gate_small)=level_high cross=last
 let span = abs(input_high - input_low)
 if span < 20e-6
   echo "the output jumps across 0.2 V within two sweep steps, so it has no finite gain there"

@@ -69,7 +69,7 @@ set loads [list \
     handover_large "dc $large pwl(0 1n 20u 1n 21u 300u 40u 300u 50u $large)" \
     full "dc 2m pwl(0 1n 20u 1n 21u 2m)"]
 
-proc copies {outer_v outer_i inner_v inner_i} {
+proc copies {names} {
     global loads
     set text {
 .subckt probed_copy VIN DVDD en load
@@ -77,20 +77,21 @@ xpins VREF DVDD EN T4 T3 T2 T1 T0 en pins
 xreg VIN 0 VOUT VREF DVDD EN T4 T3 T2 T1 T0 DIV EA CB lovar_probed
 cl VOUT 0 100p
 xload VOUT load load_sink
-vouter EA DIV dc 0 ac @OUTER_V@
-iouter 0 EA dc 0 ac @OUTER_I@
-vinner CB VOUT dc 0 ac @INNER_V@
-iinner 0 CB dc 0 ac @INNER_I@
+vouter EA DIV dc 0 ac 0
+iouter 0 EA dc 0 ac 0
+vinner CB VOUT dc 0 ac 0
+iinner 0 CB dc 0 ac 0
 .ends probed_copy
 vin VIN 0 dc {vdd} pwl(0 0 1u {vdd})
 vdvdd DVDD 0 dc {dvdd} pwl(0 0 1u {dvdd})
 ven en_pulse 0 dc {dvdd} pwl(0 0 2u 0 2.01u {dvdd})
 }
-    set text [string map [list @OUTER_V@ $outer_v @OUTER_I@ $outer_i @INNER_V@ $inner_v @INNER_I@ $inner_i] $text]
     set k 0
     foreach {name load} $loads {
-        append text "iload_$k 0 load_$k $load\n"
-        append text "x$k VIN DVDD en_pulse load_$k probed_copy\n"
+        if {$name in $names} {
+            append text "iload_$k 0 load_$k $load\n"
+            append text "x$k VIN DVDD en_pulse load_$k probed_copy\n"
+        }
         incr k
     }
     return $text
@@ -98,7 +99,7 @@ ven en_pulse 0 dc {dvdd} pwl(0 0 2u 0 2.01u {dvdd})
 
 # settle every copy, keep the last point
 set settle [deck_head "lovar stability: settled copies"]
-append settle [copies 0 0 0 0]
+append settle [copies [dict keys $loads]]
 append settle {
 .control
 set filetype=ascii
@@ -108,57 +109,53 @@ write settled.raw
 .end
 }
 ngspice::run $folder settle $settle {}
-set nodesets [ngspice::nodesets [file join $folder settled.raw]]
+set nodesets [split [ngspice::nodesets [file join $folder settled.raw]] \n]
 
-# ac runs: voltage and current injection at each probe
-set vectors {}
+# ac runs, one copy a deck: the four copies together found no operating point from their
+# nodesets at ss_cold, while each alone does. Voltage and current injection at each probe,
+# one after the other on the same operating point.
+set runs {outer_v {1 0 0 0} outer_i {0 1 0 0} inner_v {0 0 1 0} inner_i {0 0 0 1}}
+set gains {}
 set k 0
 foreach {name load} $loads {
-    lappend vectors v(x$k.DIV) v(x$k.EA) i(v.x$k.vouter) v(x$k.VOUT) v(x$k.CB) i(v.x$k.vinner)
-    incr k
-}
-set runs {outer_v {1 0 0 0} outer_i {0 1 0 0} inner_v {0 0 1 0} inner_i {0 0 0 1}}
-foreach {run magnitudes} $runs {
-    set ac [deck_head "lovar stability: ac run $run"]
-    append ac [copies {*}$magnitudes]
-    append ac $nodesets\n
+    set ac [deck_head "lovar stability: ac runs at $name"]
+    append ac [copies [list $name]]
+    foreach line $nodesets {
+        if {[regexp {^\.nodeset v\(x(\d+)\.} $line -> copy] && $copy != $k} continue
+        if {[regexp {^\.nodeset v\(load_(\d+)\)} $line -> copy] && $copy != $k} continue
+        append ac $line\n
+    }
     append ac ".control\nop\n"
-    append ac "let large_on_level = v(x1.xreg.xpass.large_on)\n"
-    set k 0
-    foreach {name load} $loads {
-        append ac "let state_$k = v(x$k.xreg.xpass.large_on) gt (v(VIN)/2)\n"
-        append ac "echo \"state_$k = \$&state_$k\"\n"
-        append ac "let vout_$k = v(x$k.VOUT)\n"
-        append ac "echo \"vout_$k = \$&vout_$k\"\n"
-        incr k
-    }
-    append ac "ac dec 40 100 1g\n"
+    append ac "let state = v(x$k.xreg.xpass.large_on) gt (v(VIN)/2)\n"
+    append ac "echo \"state = \$&state\"\n"
+    append ac "let vout = v(x$k.VOUT)\n"
+    append ac "echo \"vout = \$&vout\"\n"
     append ac "set wr_vecnames=false\n"
-    append ac "wrdata ac_$run.txt [join $vectors]\n"
-    append ac ".endc\n.end\n"
-    set printed [ngspice::run $folder ac_$run $ac {state_0 state_1 state_2 state_3 vout_0 vout_1 vout_2 vout_3}]
-    if {$run eq "outer_v"} {
-        set k 0
-        foreach {name load} $loads {
-            puts "state_$name = [dict get $printed state_$k]"
-            puts "vout_op_${name}_v = [dict get $printed vout_$k]"
-            if {abs([dict get $printed vout_$k] - 1.2) > 0.1} {
-                error "the operating point of copy $name has VOUT at [dict get $printed vout_$k] V, not in regulation, so its loop gain would describe another state"
-            }
-            incr k
+    foreach {run magnitudes} $runs {
+        foreach source {v.vouter i.iouter v.vinner i.iinner} magnitude $magnitudes {
+            lassign [split $source .] kind device
+            append ac "alter @$kind.x$k.$device\[acmag\] = $magnitude\n"
         }
+        append ac "ac dec 40 100 1g\n"
+        append ac "wrdata ac_${name}_$run.txt v(x$k.DIV) v(x$k.EA) i(v.x$k.vouter) v(x$k.VOUT) v(x$k.CB) i(v.x$k.vinner)\n"
     }
+    append ac ".endc\n.end\n"
+    set printed [ngspice::run $folder ac_$name $ac {state vout}]
+    puts "state_$name = [dict get $printed state]"
+    puts "vout_op_${name}_v = [dict get $printed vout]"
+    if {abs([dict get $printed vout] - 1.2) > 0.1} {
+        error "the operating point of copy $name has VOUT at [dict get $printed vout] V, not in regulation, so its loop gain would describe another state"
+    }
+    incr k
 }
 
 # loop gains and their margins
-set columns [llength $vectors]
-set tables {}
-foreach {run magnitudes} $runs {
-    lappend tables [margin::read_table [file join $folder ac_$run.txt] $columns]
-}
-set k 0
 foreach {name load} $loads {
-    lassign [margin::probe_gains $tables $k] outer_gain inner_gain
+    set tables {}
+    foreach {run magnitudes} $runs {
+        lappend tables [margin::read_table [file join $folder ac_${name}_$run.txt] 6]
+    }
+    lassign [margin::probe_gains $tables 0] outer_gain inner_gain
     set a [margin::figures $outer_gain]
     set b [margin::figures $inner_gain]
     puts "pm_outer_${name}_deg = [format %.2f [dict get $a phase_margin]]"
@@ -167,5 +164,4 @@ foreach {name load} $loads {
     puts "gm_${name}_db = [format %.2f [expr {min([dict get $a gain_margin], [dict get $b gain_margin])}]]"
     puts "fu_outer_${name}_hz = [format %.4g [dict get $a unity_hz]]"
     puts "fu_inner_${name}_hz = [format %.4g [dict get $b unity_hz]]"
-    incr k
 }
