@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics check-schematics layout sim test test-units breakup crossings pictures signoff clean
+.PHONY: all netlists schematics check-schematics layout sim test test-units breakup crossings pictures signoff logic flow clean
 
 all: netlists
 
@@ -61,6 +61,13 @@ sim: netlists
 # corner crossings of the specification, outside CI
 crossings: netlists
 	tclsh benches/crossings/run.tcl
+
+# trim logic: its benches in Icarus, then the stock OpenROAD flow at the slow and fast corners
+logic: netlists
+	signoff sim signoff/lovar.toml logic --corner tt --samples 0 -j 1 --out build/runs/logic
+
+flow:
+	signoff sim signoff/lovar.toml flow --corner tt --samples 0 -j 1 --out build/runs/flow
 
 breakup: netlists
 	tclsh benches/study/breakup.tcl
