@@ -11,17 +11,17 @@ set devices {
     XMPT   hv_pmos  10   1     1  tail          tail_bias     VIN
     XM1    lv_pmos  8    1     4  fold_a        feedback      tail
     XM2    lv_pmos  8    1     4  fold_b        reference_soft tail
-    XMNS1  lv_nmos  12   4     3  fold_a        vbn           VSS
-    XMNS2  lv_nmos  12   4     3  fold_b        vbn           VSS
-    XMNB2  lv_nmos  4    4     1  vbn           vbn           VSS
+    XMNS1  lv_nmos  24   8     3  fold_a        vbn           VSS
+    XMNS2  lv_nmos  24   8     3  fold_b        vbn           VSS
+    XMNB2  lv_nmos  8    8     1  vbn           vbn           VSS
     XMPB1  hv_pmos  10   1     1  vbn           boost         VIN
     XMNC1  hv_nmos  4    0.5   2  out_a         vcn           fold_a
     XMNC2  hv_nmos  4    0.5   2  gate_small    vcn           fold_b
     XMNB3  hv_nmos  1    3     1  vcn           vcn           vcn_low
-    XMNB4  lv_nmos  16   4     4  vcn_low       vbn           VSS
+    XMNB4  lv_nmos  32   8     4  vcn_low       vbn           VSS
     XMPB2  hv_pmos  10   1     1  vcn           boost         VIN
-    XMPM1  hv_pmos  8    2     2  mirror_a      out_a         VIN
-    XMPM2  hv_pmos  8    2     2  mirror_b      out_a         VIN
+    XMPM1  hv_pmos  16   4     2  mirror_a      out_a         VIN
+    XMPM2  hv_pmos  16   4     2  mirror_b      out_a         VIN
     XMPC1  hv_pmos  8    0.5   2  out_a         vcp           mirror_a
     XMPC2  hv_pmos  8    0.5   2  gate_small    vcp           mirror_b
     XMPB3  hv_pmos  1    2     1  vcp           vcp           VIN
@@ -51,8 +51,8 @@ set devices {
 # shorted dummies at the row ends
 set dummies {
     DPAIR  lv_pmos  2    1     1  tail          tail          tail
-    DSINK  lv_nmos  4    4     1  VSS           VSS           VSS
-    DMIRR  hv_pmos  4    2     1  VIN           VIN           VIN
+    DSINK  lv_nmos  8    8     1  VSS           VSS           VSS
+    DMIRR  hv_pmos  8    4     1  VIN           VIN           VIN
 }
 
 # cap_cmim: name, width, length, top plate, bottom plate, placed at the top or bottom of the cell

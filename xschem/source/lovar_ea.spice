@@ -15,21 +15,21 @@ XM1 fold_a feedback tail tail sg13_lv_pmos w=8u l=1u ng=2 ; weak inversion for g
 XM2 fold_b reference_soft tail tail sg13_lv_pmos w=8u l=1u ng=2 ; matched to XM1
 
 * folding sinks
-XMNS1 fold_a vbn VSS VSS sg13_lv_nmos w=12u l=4u ng=3 ; three units: half the tail plus two branch units, 4u by 4u each for matching
-XMNS2 fold_b vbn VSS VSS sg13_lv_nmos w=12u l=4u ng=3 ; matched to XMNS1
-XMNB2 vbn vbn VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ; sink unit diode
+XMNS1 fold_a vbn VSS VSS sg13_lv_nmos w=24u l=8u ng=3 ; three units: half the tail plus two branch units, 8u by 8u each because their mismatch, scaled by the boost, sets the offset
+XMNS2 fold_b vbn VSS VSS sg13_lv_nmos w=24u l=8u ng=3 ; matched to XMNS1
+XMNB2 vbn vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1 ; sink unit diode
 XMPB1 vbn boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one master unit into the sink diode
 
 * cascodes
 XMNC1 out_a vcn fold_a VSS sg13_hv_nmos w=4u l=0.5u ng=2 ; mirror-side cascode, hv for the VIN swing
 XMNC2 gate_small vcn fold_b VSS sg13_hv_nmos w=4u l=0.5u ng=2 ; output cascode, low impedance source for cb
 XMNB3 vcn vcn vcn_low VSS sg13_hv_nmos w=1u l=3u ng=1 ; eight times the cascode density, so the fold nodes sit at 0.13 to 0.4 V from 0 to 20 mA over the corners
-XMNB4 vcn_low vbn VSS VSS sg13_lv_nmos w=16u l=4u ng=4 ; four units forced to one unit of current, so it sits in triode
+XMNB4 vcn_low vbn VSS VSS sg13_lv_nmos w=32u l=8u ng=4 ; four units forced to one unit of current, so it sits in triode
 XMPB2 vcn boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one unit into the cascode bias
 
 * pmos mirror
-XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=8u l=2u ng=2 ; longer for matching, because at 8u by 1u its mismatch set half the offset, and no longer, to keep gate_small within 0.35 V of VIN at zero load
-XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=8u l=2u ng=2 ; matched to XMPM1
+XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=16u l=4u ng=2 ; large for matching, because at 8u by 1u its mismatch set half the offset, and W/L 4 to keep gate_small within 0.35 V of VIN at zero load
+XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=16u l=4u ng=2 ; matched to XMPM1
 XMPC1 out_a vcp mirror_a VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; mirror cascode
 XMPC2 gate_small vcp mirror_b VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; output cascode
 XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; about a tenth of the cascode's density, so vcp follows the boosted branch current
