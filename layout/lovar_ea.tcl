@@ -20,8 +20,8 @@ set devices {
     XMNB3  hv_nmos  1    3     1  vcn           vcn           vcn_low
     XMNB4  lv_nmos  32   8     4  vcn_low       vbn           VSS
     XMPB2  hv_pmos  10   1     1  vcn           boost         VIN
-    XMPM1  hv_pmos  16   4     2  mirror_a      out_a         VIN
-    XMPM2  hv_pmos  16   4     2  mirror_b      out_a         VIN
+    XMPM1  hv_pmos  32   4     4  mirror_a      out_a         VIN
+    XMPM2  hv_pmos  32   4     4  mirror_b      out_a         VIN
     XMPC1  hv_pmos  8    0.5   2  out_a         vcp           mirror_a
     XMPC2  hv_pmos  8    0.5   2  gate_small    vcp           mirror_b
     XMPB3  hv_pmos  1    2     1  vcp           vcp           VIN

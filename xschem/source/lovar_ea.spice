@@ -28,8 +28,8 @@ XMNB4 vcn_low vbn VSS VSS sg13_lv_nmos w=32u l=8u ng=4 ; four units forced to on
 XMPB2 vcn boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one unit into the cascode bias
 
 * pmos mirror
-XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=16u l=4u ng=2 ; large for matching, because at 8u by 1u its mismatch set half the offset, and W/L 4 to keep gate_small within 0.35 V of VIN at zero load
-XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=16u l=4u ng=2 ; matched to XMPM1
+XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=32u l=4u ng=4 ; sixteen times the first 8u by 1u for matching at its W/L of 8, because a lower W/L kept gate_small 0.37 V below VIN after a release
+XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=32u l=4u ng=4 ; matched to XMPM1
 XMPC1 out_a vcp mirror_a VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; mirror cascode
 XMPC2 gate_small vcp mirror_b VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; output cascode
 XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; about a tenth of the cascode's density, so vcp follows the boosted branch current

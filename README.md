@@ -9,9 +9,12 @@ below about 0.8 mA. The boundary comes from the breakup criterion (doc/breakup.m
 pass device deviates most per mA of step below 1 mA.
 
 The whole regulator is on transistors and runs at tt, ss_cold and ff_hot. lovar_ea and lovar_pass are
-drawn in Magic and signed off from their extracted netlists; the other three cells are simulated from
-their schematics. The trim logic, the tester procedure, the model and the datasheet are not done yet,
-and several rows still miss; signoff/pending lists every one of them with its figure.
+drawn in Magic and simulated from their extracted netlists; the other three cells are simulated from
+their schematics. The production trim is set by a tester procedure in Tcl (tester/lovar_trim.tcl) and
+held by a trim register in SystemVerilog (rtl/lovar_trim.sv), which goes through the kit's stock
+OpenROAD flow. A real-number model (model/lovar_model.sv) takes its parameters from block simulations
+at each corner. The datasheet is doc/datasheet.md. Several rows still miss, and signoff/pending lists
+every one of them with its figure.
 
 ## Block diagram
 
@@ -86,13 +89,18 @@ corner crossings of the specification, section 12, are in doc/crossings.md.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Tcl with tcllib, gnuplot and
-the sign-off command `signoff`. Only a sign-off run whose last line is SIGNOFF PASS is signed off.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, KLayout, Tcl with tcllib,
+gnuplot, Icarus Verilog, the stock OpenROAD flow under FLOW_HOME (with openroad and yosys) and the
+sign-off command `signoff`. Only a sign-off run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make sim     # the whole regulator at tt: start-up and load-step figures, doc/startup.png, doc/loadstep.png
 make test    # everything CI runs: netlists, layouts, rule checks, tests, signoff run on each configuration
 ```
+
+`make logic` runs the trim register's Icarus benches and `make flow` the OpenROAD flow, each alone.
+The tester procedure runs as `tclsh tester/lovar_trim.tcl estimate|choose DATALOG` on a tester's
+datalog, and the trim bench (benches/trim.tcl) runs the same procedure on the simulated part.
 
 `make breakup` reruns the breakup study and rewrites doc/breakup.md and doc/breakup.png. `make crossings`
 runs the corner crossings outside CI and rewrites doc/crossings.md, and `make pictures` redraws the layout
