@@ -111,40 +111,57 @@ write settled.raw
 ngspice::run $folder settle $settle {}
 set nodesets [split [ngspice::nodesets [file join $folder settled.raw]] \n]
 
-# ac runs, one copy a deck: the four copies together found no operating point from their
-# nodesets at ss_cold, while each alone does. Voltage and current injection at each probe,
-# one after the other on the same operating point.
+# ac runs, one copy a deck, because the four copies together found no operating point from
+# their nodesets at ss_cold. Voltage and current injection at each probe, one after the other on
+# the same operating point.
 set runs {outer_v {1 0 0 0} outer_i {0 1 0 0} inner_v {0 0 1 0} inner_i {0 0 0 1}}
-set gains {}
+
+# Solver settings, tried in turn until the operating point regulates: at ss_cold some copies
+# converged from their nodesets only with a shunt of 1 TOhm at every node and more iterations,
+# and others only without them, and a failed one falls back to a transient operating point with
+# VOUT near 0 V. The shunt draws 1 pA per volt, far below any current of the loop.
+set solvers {{rshunt=1e12 itl1=1000} {} {rshunt=1e10 itl1=1000}}
 set k 0
 foreach {name load} $loads {
-    set ac [deck_head "lovar stability: ac runs at $name"]
-    append ac [copies [list $name]]
-    foreach line $nodesets {
-        if {[regexp {^\.nodeset v\(x(\d+)\.} $line -> copy] && $copy != $k} continue
-        if {[regexp {^\.nodeset v\(load_(\d+)\)} $line -> copy] && $copy != $k} continue
-        append ac $line\n
-    }
-    append ac ".control\nop\n"
-    append ac "let state = v(x$k.xreg.xpass.large_on) gt (v(VIN)/2)\n"
-    append ac "echo \"state = \$&state\"\n"
-    append ac "let vout = v(x$k.VOUT)\n"
-    append ac "echo \"vout = \$&vout\"\n"
-    append ac "set wr_vecnames=false\n"
-    foreach {run magnitudes} $runs {
-        foreach source {v.vouter i.iouter v.vinner i.iinner} magnitude $magnitudes {
-            lassign [split $source .] kind device
-            append ac "alter @$kind.x$k.$device\[acmag\] = $magnitude\n"
+    foreach solver $solvers {
+        set ac [deck_head "lovar stability: ac runs at $name"]
+        if {$solver ne ""} {
+            append ac "\n.options $solver\n"
         }
-        append ac "ac dec 40 100 1g\n"
-        append ac "wrdata ac_${name}_$run.txt v(x$k.DIV) v(x$k.EA) i(v.x$k.vouter) v(x$k.VOUT) v(x$k.CB) i(v.x$k.vinner)\n"
+        append ac [copies [list $name]]
+        foreach line $nodesets {
+            if {[regexp {^\.nodeset v\(x(\d+)\.} $line -> copy] && $copy != $k} continue
+            if {[regexp {^\.nodeset v\(load_(\d+)\)} $line -> copy] && $copy != $k} continue
+            append ac $line\n
+        }
+        append ac ".control\nop\n"
+        append ac "let state = v(x$k.xreg.xpass.large_on) gt (v(VIN)/2)\n"
+        append ac "echo \"state = \$&state\"\n"
+        append ac "let vout = v(x$k.VOUT)\n"
+        append ac "echo \"vout = \$&vout\"\n"
+        append ac "set wr_vecnames=false\n"
+        append ac "if abs(vout - 1.2) < 0.1\n"
+        foreach {run magnitudes} $runs {
+            foreach source {v.vouter i.iouter v.vinner i.iinner} magnitude $magnitudes {
+                lassign [split $source .] kind device
+                append ac "alter @$kind.x$k.$device\[acmag\] = $magnitude\n"
+            }
+            append ac "ac dec 40 100 1g\n"
+            append ac "wrdata ac_${name}_$run.txt v(x$k.DIV) v(x$k.EA) i(v.x$k.vouter) v(x$k.VOUT) v(x$k.CB) i(v.x$k.vinner)\n"
+        }
+        append ac "end\n"
+        append ac ".endc\n.end\n"
+        foreach {run magnitudes} $runs {
+            file delete [file join $folder ac_${name}_$run.txt]
+        }
+        set printed [ngspice::run $folder ac_$name $ac {state vout}]
+        if {abs([dict get $printed vout] - 1.2) <= 0.1} break
     }
-    append ac ".endc\n.end\n"
-    set printed [ngspice::run $folder ac_$name $ac {state vout}]
     puts "state_$name = [dict get $printed state]"
     puts "vout_op_${name}_v = [dict get $printed vout]"
+    puts "solver_$name = [lsearch -exact $solvers $solver]"
     if {abs([dict get $printed vout] - 1.2) > 0.1} {
-        error "the operating point of copy $name has VOUT at [dict get $printed vout] V, not in regulation, so its loop gain would describe another state"
+        error "the operating point of copy $name has VOUT at [dict get $printed vout] V with every solver setting, not in regulation, so its loop gain would describe another state"
     }
     incr k
 }

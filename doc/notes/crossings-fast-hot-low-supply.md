@@ -16,3 +16,9 @@ hot lifted the fold nodes until the input pair's source-drain voltage was 0.08 V
 gain. The boost limiter was then cut from about 10 to about 3 uA, which brought the ff_hot load-step
 deviation from 1100 to 175 mV (run build/runs/a4_ls_ff_hot, schematic). The crossings were run before
 that change and have not been rerun; the lasting fix is a cascode bias that tracks the branch current.
+
+The crossings were rerun after the fold-node bias of lovar_ea was lowered (doc/notes/lovar_ea-fold-node-bias.md)
+and its mirror enlarged (doc/notes/lovar_ea-offset-spread.md). The load-step bench at ff, 105 C and
+VIN 1.8 V then gave 183 mV, its largest deviation still on the 20 to 0 mA release, and the four
+crossings gave 133 to 183 mV (`make crossings` of 2026-12-25, doc/crossings.md, schematic). The
+error amplifier's own gain row misses at every crossing, as at the corners.

@@ -22,8 +22,14 @@ the same W/L, which costs no headroom. The trim bench then read VOUT at the midd
 of 8.2 mV (1.181 to 1.208 V over ten samples, run build/runs/trim_mc2, extracted lovar_ea), and every
 sample trimmed to within 2.2 mV. The cell grew from 12,869 to 21,048 um2.
 
-The mirror keeps W/L 4. One of 8 um by 4 um (W/L 2) gave 7.1 mV at the first step but was rejected,
-because at ff_hot with no load MP1's gate must sit within 0.34 V of VIN, and the mirror and its
-cascode then both leave saturation. VOUT there was 1.220 V before these changes, 1.229 V with W/L 2,
-and is 1.221 V with the mirror chosen (benches/study/ea_nodes.sp at ff_hot, schematic). That corner
-is short of headroom with every mirror tried, and vout_accuracy_high stays pending for it.
+The mirror first kept W/L 4 (16 um by 4 um), chosen against W/L 2 for the no-load headroom at
+ff_hot. The signoff run at ff_hot then showed the 20 to 0 mA release peaking at 1.51 V, a deviation of
+307 mV (limit 200), where the earlier mirror of 8 um by 1 um had given 165 mV. With the load gone,
+gate_small must rise to within a few tenths of a volt of VIN, and a mirror in strong inversion left
+it 0.37 V short, so MP1 kept conducting. Schematic load-step runs at ff_hot with four mirrors and
+both sink sizes (scratch copies of the loadstep deck, not kept) gave 309 to 313 mV for every mirror
+of W/L 4 and 169 mV for W/L 8, whatever the sinks. The mirror is now 32 um by 4 um in four fingers,
+W/L 8 at sixteen times the first area: 169 mV, a release peak of 1.366 V and recovery in 4.7 us
+(schematic). With this mirror the trim bench read VOUT at the middle
+code with a sigma of 14.2 mV (1.189 to 1.231 V over ten samples, run build/runs/v3_trim, extracted
+lovar_ea), and every sample trimmed to within 2.3 mV.
