@@ -55,37 +55,45 @@ in doc/lovar_ea.png and doc/lovar_pass.png, made by layout/snapshot.py with `mak
 
 ## Results
 
-The figures come from one `signoff run signoff/lovar.toml` in the work tree (`make test`, build/signoff/lovar,
-2026-12-24), with lovar_ea and lovar_pass simulated from their extracted netlists (capacitance only) and the
-other cells from their schematics, at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C).
-The run ended SIGNOFF FAIL before its pending list was brought up to date; every miss below is now listed in
-signoff/pending. The stability figures at ss_cold are not valid: the bench's operating point landed with VOUT
-near 0 V there, and the bench now refuses such a point.
+The figures come from one run of the CI on a clean clone (`.ci/run`, which runs `make test`, on
+2026-12-25), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C), with lovar_ea and
+lovar_pass simulated from their extracted netlists (capacitance only) and the other cells from their
+schematics. Rows marked missed are listed in signoff/pending with their figures, and the sign-off of
+signoff/lovar.toml ends SIGNOFF OPEN. The ringing figures come from a run of the ringing bench on the
+same design (build/runs/v3_ring, extracted).
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| VOUT after enable, 1 mA | 1.1998 V | 1.1986 V | 1.2009 V | 1.182 to 1.218 V |
-| start-up from EN, from VIN | 17.0, 22.3 us | 20.9, 27.9 us | 12.3, 16.3 us | at most 100 us |
-| start-up peak, lowest VOUT | 1.205 V, -0.2 mV | 1.203 V, -0.1 mV | 1.203 V, -0.1 mV | 1.26 V, -0.1 V |
-| quiescent current | 17.3 uA | | | at most 20 uA |
-| largest step deviation | 147 mV | 126 mV | 165 mV | at most 200 mV |
-| handover time to MP2 at a tenth of the load | 205 ns | 230 ns | 190 ns | at most 100 ns (missed) |
-| peak VOUT after a release, recovery to 2% | 1.317 V, 3.0 us | 1.302 V, 2.9 us | 1.360 V, 7.6 us | 1.4 V, 2 us (recovery missed) |
-| sensed over pass current at 1 and 20 mA (design ratio 1) | 1.12, 1.02 | 1.08, 0.97 | 1.15, 1.03 | 0.7 to 1.3 |
-| phase margin, no load | 67.4 deg | no valid value | 83.6 deg | at least 45 deg |
-| phase margin below switch-in, above switch-out, 20 mA | 25.5, 27.4, 23.8 deg | no valid value | 29.8, 32.0, 24.1 deg | at least 45 deg (missed) |
-| ringing damping, no load and 20 mA | 0.60, 0.14 | 0.47, 0.26 | 0.63, 0.16 | at least 0.4 (20 mA missed) |
-| switch-in and switch-out, ratio | 1.42 and 0.80 mA, 1.78 | 1.51 and 0.89 mA, 1.70 | 1.42 and 0.78 mA, 1.83 | ratio at least 1.3 |
-| dropout at 20 mA | | 545 mV | | at most 300 mV (missed) |
-| PSRR at 10 kHz, 0 and 20 mA | 59.2, 52.7 dB | 56.7, 27.3 dB | 40.2, 57.0 dB | at least 40 dB (20 mA missed at ss_cold) |
-| VOUT after trim over supply, temperature and load | 1.137 to 1.209 V | 1.179 to 1.205 V | 1.135 to 1.220 V | 1.182 to 1.218 V (missed) |
-| load regulation | 0.22 mV/mA | 0.20 mV/mA | 1.14 mV/mA | stretch 0.5 mV/mA |
-| MP1's ceiling at VOUT 1.0 V, parked array's off current | 29.1 mA, 0.16 nA | 8.3 mA, 0.1 pA | 61 mA, 0.116 uA | 5 mA at ss_cold, 1 uA |
-| lovar_ea DC gain (block's own row) | 49.3 dB | no value | 48.2 dB | at least 60 dB (missed) |
+| parameter | condition | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| VOUT after enable | 1 mA, middle code | 1.2001 V | 1.1993 V | 1.2010 V | 1.182 to 1.218 V |
+| VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1976 to 1.2023 V | | | 1.196 to 1.204 V |
+| VOUT before trim | middle code, same 30 samples | 1.1711 to 1.2314 V | | | reported |
+| VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1966 to 1.2081 V | 1.1980 to 1.2051 V | 1.1948 to 1.2188 V (missed) | 1.182 to 1.218 V |
+| the same over mismatch | 10 samples at tt | 1.1806 to 1.2135 V (missed at one sample) | | | 1.182 to 1.218 V |
+| load regulation | 0 to 20 mA at the corner's supply | 0.23 mV/mA | 0.14 mV/mA | 1.01 mV/mA | 0.5 mV/mA (stretch) |
+| quiescent current | no load | 17.1 uA | | | at most 20 uA |
+| start-up time | from EN, from a VIN ramp | 17.0, 22.3 us | 20.9, 28.0 us | 12.5, 16.4 us | at most 100 us |
+| start-up peak and lowest VOUT | both start-ups | 1.2045 V, -0.3 mV | 1.2028 V, -0.2 mV | 1.2025 V, -0.4 mV | 1.26 V, -0.1 V |
+| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA, 1 us edges | 152 mV | 148 mV | 160 mV | at most 200 mV (stretch 120) |
+| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.322 V, 2.7 us | 1.306 V, 2.8 us | 1.357 V, 4.6 us | 1.4 V, 2 us (recovery missed) |
+| switch-in and switch-out load | slow ramp | 1.42, 0.80 mA | 1.51, 0.89 mA | 1.42, 0.78 mA | ratio at least 1.3 |
+| hysteresis ratio over mismatch | 10 samples at tt | 1.66 to 1.88 | | | at least 1.3 |
+| handover time | to MP2 carrying a tenth of the load | 205 ns | 230 ns | 190 ns | at most 100 ns (missed) |
+| phase margin, no load | | 65.0 deg | 72.4 deg | 81.7 deg | at least 45 deg |
+| phase margin below switch-in, above switch-out, at 20 mA | | 27.0, 28.6, 25.1 deg | 24.8, 25.8, 34.1 deg | 31.1, 33.1, 25.2 deg | at least 45 deg (missed) |
+| unity-gain frequency of the outer loop, no load | | 278 kHz | 237 kHz | 258 kHz | |
+| ringing damping, no load and 20 mA | 5% load steps, 100 ns edges | 0.60, 0.16 | 0.51, 0.25 | 0.60, 0.18 | at least 0.4 (20 mA missed) |
+| PSRR at 10 kHz | no load, 20 mA | 59.7, 55.0 dB | 57.4, 44.5 dB | 39.0 (missed), 57.0 dB | at least 40 dB |
+| dropout | 20 mA, VOUT 1% low | | 400 mV (missed) | | at most 300 mV |
+| MP1 alone at VOUT 1.0 V | gate at the amplifier's floor | 29.1 mA | 8.3 mA | 61.2 mA | at least 5 mA |
+| parked MP2 array off current | | 0.16 nA | 0.1 pA | 0.12 uA | at most 1 uA |
+| bias current of the amplifier | smallest after either start-up | 1.01 uA | 0.72 uA | 1.42 uA | at least 0.25 uA |
+| error amplifier DC gain | lovar_ea alone, its own configuration | 49.9 dB | 53.1 dB | 52.3 dB | at least 60 dB (missed) |
+| step deviation, model and transistors | load steps as above | 137.6, 152.0 mV (9.4%) | 124.2, 147.4 mV (15.8%) | 169.1, 159.9 mV (5.8%) | within 25% |
 
 The drawn cells are DRC clean in the kit's KLayout deck, LVS matched by netgen, and clean in the project's
-own LU.b and wide-metal checks (layout/rules). lovar_ea covers 9,286 um2 and lovar_pass 21,237 um2. The
-corner crossings of the specification, section 12, are in doc/crossings.md.
+own LU.b and wide-metal checks (layout/rules). lovar_ea covers 21,048 um2 and lovar_pass 21,237 um2. The
+corner crossings of the specification, section 12, are in doc/crossings.md, and the datasheet is
+doc/datasheet.md.
 
 ## Running it
 

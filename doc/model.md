@@ -90,8 +90,10 @@ both blocks on the node.
 
 The parameters below come from the model bench at each corner (`signoff sim signoff/lovar.toml model
 --corner CORNER --samples 0`), with lovar_ea and lovar_pass simulated from their extracted layouts and
-the other cells from their schematics. VOUT per code is 0.6 V over the divider ratio. g_m and I_su are
-read where the pass carries 1 mA.
+the other cells from their schematics. They were read from the bench's runs of 2026-12-25 (build/runs/model_*)
+with lovar_ea's mirror at 8 um by 2 um, before it was made 32 um by 4 um. The runs of the CI keep their
+own parameter files in their run folders. VOUT per code is 0.6 V over the divider ratio. g_m and I_su
+are read where the pass carries 1 mA.
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -126,17 +128,21 @@ largest deviation, and must be at most 25% at every corner.
 
 | corner | model (mV) | transistors (mV) | step_error_pct | limit |
 |---|---|---|---|---|
-| tt, 2.5 V, 27 C | 135.0 | 150.5 | 10.3 | met |
-| ss_cold, 1.8 V, -40 C | 121.0 | 142.2 | 14.9 | met |
-| ff_hot, 3.3 V, 105 C | 166.6 | 306.6 | 45.7 | missed |
+| tt, 2.5 V, 27 C | 137.6 | 152.0 | 9.4 | met |
+| ss_cold, 1.8 V, -40 C | 124.2 | 147.4 | 15.8 | met |
+| ff_hot, 3.3 V, 105 C | 169.1 | 159.9 | 5.8 | met |
 
-At tt and ss_cold the largest deviation of the transistors is the dip on the 0 to 20 mA edge (doc/model_step.png shows tt,
-plotted by `tclsh model/plot.tcl RUN_FOLDER doc/model_step.png` from the bench's run folder). At ff_hot it is the rise after the 20 to 0 mA release, which the model does not reproduce. In
-that run gate_small stops about 0.37 V below VIN after the release, where MP1 still carries some 15 uA at
-105 C, so VOUT keeps rising for about 3 us to 1.50 V before the release catch of lovar_ea brings it back.
-The model clamps gate_small at VIN and has no release catch, so its VOUT turns back at 1.36 V. An output
-ceiling of the amplifier and the catch current, both from the ea run, are needed in the model to meet the
-row at ff_hot.
+These figures come from the CI run on a clean clone of 2026-12-25 (`.ci/run`), with lovar_ea's final
+mirror. The largest deviation of the transistors is the dip on the 0 to 20 mA edge at tt and ss_cold
+(doc/model_step.png shows tt, plotted by `tclsh model/plot.tcl RUN_FOLDER doc/model_step.png` from the
+bench's run folder, before the last mirror change) and the rise after the 20 to 0 mA release at ff_hot.
+
+With lovar_ea's mirror at 8 um by 2 um the transistors deviated 306.6 mV at ff_hot and the model 166.6
+mV (45.7%). In that run gate_small stopped about 0.37 V below VIN after the release, where MP1 still
+carried some 15 uA at 105 C, so VOUT kept rising for about 3 us to 1.50 V before the release catch of
+lovar_ea brought it back. The model clamps gate_small at VIN and has no release catch. With the final
+mirror the gate reaches VIN and the transistors peak at 1.357 V, so the model agrees there, but it
+still lacks the amplifier's output ceiling and the catch current.
 
 A run of the bench takes about 6 to 7 minutes a corner on a shared machine: about 3.3 minutes of
 extraction, under half a minute for the model in Icarus and about 2.4 minutes for the transistors.
