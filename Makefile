@@ -55,7 +55,9 @@ build/layout/%.gds: layout/%.tcl
 # whole regulator at one corner, with start-up and load-step plots
 sim: netlists
 	tclsh benches/study/run.tcl benches/startup.sp $(CORNER) build/sim/$(CORNER)/startup 'wrdata=v(VOUT_EN),v(VOUT_RAMP)'
-	tclsh benches/study/run.tcl benches/loadstep.sp $(CORNER) build/sim/$(CORNER)/loadstep 'wrdata=v(VOUT),v(xdut.xpass.large_on)'
+	signoff sim signoff/lovar.toml loadstep --corner $(CORNER) --samples 0 -j 1 --schematic --out build/sim/$(CORNER)/loadstep_run
+	@mkdir -p build/sim/$(CORNER)/loadstep
+	cp build/sim/$(CORNER)/loadstep_run/spec/loadstep/$(CORNER)/loadstep_trace.txt build/sim/$(CORNER)/loadstep/waves.txt
 	tclsh doc/plots.tcl build/sim/$(CORNER) doc
 
 # corner crossings of the specification, outside CI

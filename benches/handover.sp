@@ -3,7 +3,7 @@ lovar handover: slow load ramp through switch-in and back
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=trap trtol=1 reltol=1e-4
+.options method=gear reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -18,7 +18,7 @@ iload 0 load_control pwl(0 30u 60u 30u 160u 300u 260u 30u 280u 30u)
 
 .control
 save v(VOUT) v(VIN) v(xdut.xpass.large_on)
-tran 20n 280u uic
+tran 20n 280u 0 200n uic
 let half = v(VIN)[length(time)-1]/2
 let large_on = v(xdut.xpass.large_on)
 let tv = time

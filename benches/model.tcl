@@ -102,13 +102,9 @@ set points {}
 foreach {t value} $sequence {
     append points " ${t}u [expr {$value / 10.0}]m"
 }
-set deck [join [list "lovar model bench: load steps on transistors" \
-    ".include $header" ".include $netlist" \
-    ".include [file join $root spice lovar.spice]" \
-    ".include [file join $root benches lib load.spice]" \
-    ".include [file join $root benches lib pins.spice]" \
+set deck [ngspice::head "lovar model bench: load steps on transistors" $header $netlist $root \
     ".param code=16" \
-    ".options method=trap trtol=1 reltol=1e-4"] \n]
+    ".options method=trap trtol=1 reltol=1e-4"]
 append deck "
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -120,7 +116,7 @@ xload VOUT load_control load_sink
 iload 0 load_control pwl($points)
 .control
 save v(VOUT)
-tran 20n ${stop_us}u uic
+tran 20n ${stop_us}u 0 200n uic
 set wr_singlescale
 wrdata transistor_vout.txt v(VOUT)
 .endc

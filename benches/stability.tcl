@@ -18,14 +18,10 @@ set vdd $env(SIGNOFF_VDD)
 
 proc deck_head {title} {
     global header netlist root
-    return [join [list $title \
-        ".include $header" ".include $netlist" \
-        ".include [file join $root spice lovar.spice]" \
-        ".include [file join $root benches lib load.spice]" \
-        ".include [file join $root benches lib pins.spice]" \
+    ngspice::head $title $header $netlist $root \
         ".include [file join $root benches lib probed.spice]" \
         ".param code=16" \
-        ".options method=trap trtol=1 reltol=1e-4"] \n]
+        ".options method=trap trtol=1 reltol=1e-4"
 }
 
 # switch-in and switch-out
@@ -41,7 +37,7 @@ iload 0 load pwl(0 30u 60u 30u 160u 300u 260u 30u)
 xload VOUT load load_sink
 .control
 save v(VIN) v(xs.xpass.large_on)
-tran 50n 270u uic
+tran 50n 270u 0 1u uic
 let half = v(VIN)[length(time)-1]/2
 meas tran t_on when v(xs.xpass.large_on)=$&half rise=1 from=55u
 meas tran t_off when v(xs.xpass.large_on)=$&half fall=1 from=160u
@@ -103,7 +99,7 @@ append settle [copies [dict keys $loads]]
 append settle {
 .control
 set filetype=ascii
-tran 50n 100u 99.9u 50n uic
+tran 50n 100u 99.9u 1u uic
 write settled.raw
 .endc
 .end
@@ -154,15 +150,20 @@ foreach {name load} $loads {
         foreach {run magnitudes} $runs {
             file delete [file join $folder ac_${name}_$run.txt]
         }
-        set printed [ngspice::run $folder ac_$name $ac {state vout}]
+        # a run that fails (an operating point of NaN ends ngspice) counts as a setting that missed
+        if {[catch {ngspice::run $folder ac_$name $ac {state vout}} printed]} {
+            puts "solver [lsearch -exact $solvers $solver] at $name: $printed"
+            set printed {vout NaN state NaN}
+            continue
+        }
         if {abs([dict get $printed vout] - 1.2) <= 0.1} break
+    }
+    if {[dict get $printed vout] eq "NaN" || abs([dict get $printed vout] - 1.2) > 0.1} {
+        error "the operating point of copy $name is not in regulation with any solver setting (last VOUT [dict get $printed vout] V), so its loop gain would describe another state"
     }
     puts "state_$name = [dict get $printed state]"
     puts "vout_op_${name}_v = [dict get $printed vout]"
     puts "solver_$name = [lsearch -exact $solvers $solver]"
-    if {abs([dict get $printed vout] - 1.2) > 0.1} {
-        error "the operating point of copy $name has VOUT at [dict get $printed vout] V with every solver setting, not in regulation, so its loop gain would describe another state"
-    }
     incr k
 }
 
@@ -175,10 +176,24 @@ foreach {name load} $loads {
     lassign [margin::probe_gains $tables 0] outer_gain inner_gain
     set a [margin::figures $outer_gain]
     set b [margin::figures $inner_gain]
+
+    # the outer loop has the regulator's dc gain, so it must cross unity
+    if {[dict get $a crossings] == 0} {
+        error "the outer loop gain at $name stays below unity (peak [format %.1f [dict get $a peak_db]] dB), so the probe or the operating point is wrong"
+    }
     puts "pm_outer_${name}_deg = [format %.2f [dict get $a phase_margin]]"
-    puts "pm_inner_${name}_deg = [format %.2f [dict get $b phase_margin]]"
-    puts "pm_${name}_deg = [format %.2f [expr {min([dict get $a phase_margin], [dict get $b phase_margin])}]]"
-    puts "gm_${name}_db = [format %.2f [expr {min([dict get $a gain_margin], [dict get $b gain_margin])}]]"
     puts "fu_outer_${name}_hz = [format %.4g [dict get $a unity_hz]]"
-    puts "fu_inner_${name}_hz = [format %.4g [dict get $b unity_hz]]"
+    set margin [dict get $a phase_margin]
+
+    # an inner loop gain below unity everywhere sets no margin of its own
+    if {[dict get $b crossings] > 0} {
+        puts "pm_inner_${name}_deg = [format %.2f [dict get $b phase_margin]]"
+        puts "fu_inner_${name}_hz = [format %.4g [dict get $b unity_hz]]"
+        set margin [expr {min($margin, [dict get $b phase_margin])}]
+    } else {
+        puts "peak_inner_${name}_db = [format %.2f [dict get $b peak_db]]"
+        puts "peak_inner_${name}_hz = [format %.4g [dict get $b peak_hz]]"
+    }
+    puts "pm_${name}_deg = [format %.2f $margin]"
+    puts "gm_${name}_db = [format %.2f [expr {min([dict get $a gain_margin], [dict get $b gain_margin])}]]"
 }

@@ -151,9 +151,15 @@ test worst_first {the smallest margin is taken when it lies at the first crossin
     list [format %.1f [dict get $figures phase_margin]] [dict get $figures crossings]
 } -result {10.0 3}
 
-test no_crossing {a loop gain that never reaches unity has no margin and fails} -body {
-    margin::figures [synthetic {{1e4 -10 -20} {1e5 -20 -60} {1e6 -40 -120}}]
-} -returnCodes error -match glob -result {*never crosses unity*}
+test below_unity {a loop gain that never reaches unity sets no margin and gives its peak} -body {
+    set figures [margin::figures [synthetic {{1e4 -10 -20} {1e5 -4.5 -60} {1e6 -40 -120}}]]
+    list [dict get $figures crossings] [format %.1f [dict get $figures peak_db]] \
+        [format %.3g [dict get $figures peak_hz]] [dict exists $figures phase_margin]
+} -result {0 -4.5 1e+05 0}
+
+test above_unity {a loop gain above unity over the whole band has no margin to read and fails} -body {
+    margin::figures [synthetic {{1e4 40 -20} {1e5 20 -60} {1e6 3 -120}}]
+} -returnCodes error -match glob -result {*stays above unity*}
 
 # missing and garbled input
 test missing_table {a missing ac table fails} -body {

@@ -1,5 +1,5 @@
 # Loop-gain figures from ac data: phase margin over every unity crossing, gain margin,
-# first unity frequency. Used by the stability bench and by its known-answer tests.
+# first unity frequency, or the peak of a loop gain that stays below unity. Used by the stability bench and by its known-answer tests.
 
 namespace eval margin {}
 
@@ -157,8 +157,16 @@ proc margin::figures {points} {
             if {$gm < $gain_margin} {set gain_margin $gm}
         }
     }
-    if {$crossings == 0} {
-        error "the loop gain never crosses unity between [lindex $unwrapped 0 0] and [lindex $unwrapped end 0] Hz, so it has no margin to read"
+    if {$crossings > 0} {
+        return [dict create phase_margin $phase_margin gain_margin $gain_margin unity_hz $unity \
+            crossings $crossings]
     }
-    dict create phase_margin $phase_margin gain_margin $gain_margin unity_hz $unity crossings $crossings
+
+    # A loop gain below unity over the whole band sets no phase margin, so its peak is returned
+    # instead. One above unity over the whole band was measured over too short a band.
+    set peak [lindex [lsort -real -index 1 $unwrapped] end]
+    if {[lindex $peak 1] >= 0} {
+        error "the loop gain stays above unity between [lindex $unwrapped 0 0] and [lindex $unwrapped end 0] Hz, so it has no margin to read"
+    }
+    dict create crossings 0 peak_db [lindex $peak 1] peak_hz [lindex $peak 0] gain_margin $gain_margin
 }

@@ -16,6 +16,16 @@ proc ngspice::spiceinit {folder} {
     close $handle
 }
 
+# Title, models, cells and the regulator's bench parts of a whole-regulator deck, then the
+# caller's own lines (parameters, options)
+proc ngspice::head {title header netlist root args} {
+    set lines [list $title ".include $header" ".include $netlist"]
+    foreach part {{spice lovar.spice} {benches lib load.spice} {benches lib pins.spice}} {
+        lappend lines ".include [file join $root {*}$part]"
+    }
+    join [concat $lines $args] \n
+}
+
 # Writes NAME.sp in FOLDER, runs it, and returns the printed figures. Any ngspice error, and any
 # name of EXPECTED that was not printed as a number, stops the bench.
 proc ngspice::run {folder name text expected} {

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# Load-step bench: 0-1-0, 1-20-1 and 0-20-0 mA with 1 us edges, each held 31 us. Every edge gives
+# its deviation from the level just before it, every release its peak and recovery, and the 0 to
+# 20 mA edge the handover time. Figures are read in Tcl from one trace of the run.
+
+set root [pwd]
+source [file join $root benches lib ngspice.tcl]
+source [file join $root benches lib release.tcl]
+source [file join $root model deviation.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set deck [ngspice::head "lovar load steps with 1 us edges" \
+    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root \
+    ".param code=16" \
+    ".options method=trap trtol=1 reltol=1e-4"]
+append deck {
+vin VIN 0 pwl(0 0 1u {vdd})
+vdvdd DVDD 0 pwl(0 0 1u {dvdd})
+ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
+xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
+xdut VIN 0 VOUT VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lovar
+cl VOUT 0 100p
+vload_meter VOUT load_in 0
+xload load_in load_control load_sink
+
+* copies of MP2 and of the ea's output cascode on their terminal voltages: they read both
+* currents without a probe inside the cells, so the figures hold on the extracted netlists
+erep_source rep_source 0 VIN 0 1
+erep_large rep_large 0 xdut.gate_large 0 1
+erep_vout rep_vout 0 VOUT 0 1
+vrep_mp2 rep_mp2_drain rep_vout 0
+xrep_mp2 rep_mp2_drain rep_large rep_source rep_source sg13_hv_pmos w=2560u l=0.4u ng=128
+erep_gate rep_gate 0 xdut.gate_small 0 1
+vrep_branch rep_gate rep_branch_drain 0
+erep_vcn rep_vcn 0 xdut.xea.vcn 0 1
+erep_fold rep_fold 0 xdut.xea.fold_b 0 1
+xrep_branch rep_branch_drain rep_vcn rep_fold 0 sg13_hv_nmos w=4u l=0.5u ng=2
+erep_small_drain rep_small_drain 0 xdut.sense_small_drain 0 1
+vrep_sense_small rep_sense_small rep_small_drain 0
+xrep_sense_small rep_sense_small rep_gate rep_source rep_source sg13_hv_pmos w=1.6u l=0.4u ng=1
+erep_large_drain rep_large_drain 0 xdut.sense_large_drain 0 1
+vrep_sense_large rep_sense_large rep_large_drain 0
+xrep_sense_large rep_sense_large rep_large rep_source rep_source sg13_hv_pmos w=12.8u l=0.4u ng=1
+
+* load sequence, bench current is a tenth of the load
+* edges at 60, 91, 122, 153, 184, 215, 246 and 277 us
+iload 0 load_control pwl(0 0 60u 0 61u 0.1m 91u 0.1m 92u 0 122u 0 123u 0.1m 153u 0.1m 154u 2m
++ 184u 2m 185u 0.1m 215u 0.1m 216u 0 246u 0 247u 2m 277u 2m 278u 0)
+
+.control
+save v(VOUT) v(VIN) v(xdut.xpass.large_on) i(vload_meter) i(vrep_mp2) i(vrep_branch) i(vrep_sense_small) i(vrep_sense_large)
+tran 20n 308u 0 200n uic
+set wr_singlescale
+set wr_vecnames=false
+wrdata loadstep_trace.txt v(VOUT) v(VIN) v(xdut.xpass.large_on) i(vload_meter) i(vrep_mp2) i(vrep_branch) i(vrep_sense_small) i(vrep_sense_large)
+.endc
+.end
+}
+file delete [file join $folder loadstep_trace.txt]
+ngspice::run $folder loadstep $deck {}
+set trace [trace::load [file join $folder loadstep_trace.txt] 8]
+lassign {1 2 3 4 5 6 7 8} vout vin large_on load mp2 branch sense_small sense_large
+
+# deviation after each edge from the level just before it
+set names {0to1 1to0 0to1_again 1to20 20to1 1to0_again 0to20 20to0}
+set edges {60e-6 91e-6 122e-6 153e-6 184e-6 215e-6 246e-6 277e-6}
+set times [lmap row $trace {lindex $row 0}]
+set values [lmap row $trace {lindex $row $vout}]
+set deviations [deviation::per_edge [list $times $values] $edges]
+foreach name $names deviation $deviations {
+    puts "dev_${name}_mv = [format %.3f $deviation]"
+}
+puts "dev_max_mv = [format %.3f [tcl::mathfunc::max {*}$deviations]]"
+
+# release edges: overshoot, peak and recovery
+set peak 0.0
+set settle 0.0
+foreach name {1to0 20to1 1to0_again 20to0} edge {91e-6 184e-6 215e-6 277e-6} {
+    set figures [release::figures $trace $vout $edge]
+    set level [trace::at $trace $vout [expr {$edge - 0.1e-6}]]
+    puts "over_${name}_mv = [format %.3f [expr {1e3 * ([dict get $figures peak] - $level)}]]"
+    puts "settle_${name}_us = [format %.4f [expr {1e6 * [dict get $figures settle]}]]"
+    set peak [expr {max($peak, [dict get $figures peak])}]
+    set settle [expr {max($settle, [dict get $figures settle])}]
+}
+puts "release_peak_v = [format %.5f $peak]"
+puts "release_settle_us = [format %.4f [expr {1e6 * $settle}]]"
+
+# ea cascode branch at the end of every dwell (0, 1, 0, 1, 20, 1, 0 and 20 mA), over its no-load value
+set noload [trace::at $trace $branch 59e-6]
+set lowest $noload
+foreach t {90e-6 121e-6 152e-6 183e-6 214e-6 245e-6 276e-6} {
+    set lowest [expr {min($lowest, [trace::at $trace $branch $t])}]
+}
+puts "branch_noload_ua = [format %.5g [expr {$noload * 1e6}]]"
+puts "branch_min_ua = [format %.5g [expr {$lowest * 1e6}]]"
+puts "branch_ratio = [format %.5g [expr {$lowest / $noload}]]"
+
+# sensed current over the load at the end of the 1 mA and 20 mA dwells, in units of the 1/200 design ratio
+foreach name {1ma 20ma} t {90e-6 183e-6} {
+    set sensed [expr {[trace::at $trace $sense_small $t] + [trace::at $trace $sense_large $t]}]
+    puts "sense_ratio_$name = [format %.5g [expr {200.0 * $sensed / [trace::at $trace $load $t]}]]"
+}
+
+# handover time on the 0 to 20 mA edge: from the load at 1.2 mA to MP2 carrying a tenth of it
+set cross [trace::when $trace $load 1.2e-3 rise 246e-6 308e-6]
+set half [expr {[lindex $trace end $vin] / 2.0}]
+set on [trace::when $trace $large_on $half rise 246e-6 308e-6]
+set share [lmap row $trace {list [lindex $row 0] [expr {[lindex $row $mp2] - 0.1 * [lindex $row $load]}]}]
+set carrying [trace::when $share 1 0.0 rise $cross 308e-6]
+puts "t_comparator_ns = [format %.1f [expr {($on - $cross) * 1e9}]]"
+puts "t_handover_ns = [format %.1f [expr {($carrying - $cross) * 1e9}]]"
