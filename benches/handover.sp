@@ -3,7 +3,7 @@ lovar handover: slow load ramp through switch-in and back
 .include benches/lib/load.spice
 .include benches/lib/pins.spice
 .param code=16
-.options method=gear reltol=1e-4
+.options method=trap trtol=1 reltol=1e-4
 
 vin VIN 0 pwl(0 0 1u {vdd})
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
@@ -11,14 +11,17 @@ ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
 xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
 xdut VIN 0 VOUT VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lovar
 cl VOUT 0 100p
-xload VOUT load_control load_sink
+vload_meter VOUT load_in 0
+xload load_in load_control load_sink
 
-* 0.3 mA settled, up to 3 mA over 100 us, back to 0.3 mA over 100 us (bench current is a tenth)
+* 0.3 mA settled, up to 3 mA over 100 us, back to 0.3 mA over 100 us (bench current is a tenth).
+* The sink's gain falls from about 14 at 1 mA to 10.4 at 20 mA, so the thresholds are read from the
+* metered load, not from the bench current.
 iload 0 load_control pwl(0 30u 60u 30u 160u 300u 260u 30u 280u 30u)
 
 .control
-save v(VOUT) v(VIN) v(xdut.xpass.large_on)
-tran 20n 280u 0 200n uic
+save v(VOUT) v(VIN) v(xdut.xpass.large_on) i(vload_meter)
+tran 20n 280u uic
 let half = v(VIN)[length(time)-1]/2
 let large_on = v(xdut.xpass.large_on)
 let tv = time
@@ -38,8 +41,10 @@ echo "transitions = $&transitions"
 
 meas tran t_rise when v(xdut.xpass.large_on)=$&half rise=1 from=55u
 meas tran t_fall when v(xdut.xpass.large_on)=$&half fall=1 from=55u
-let i_on_ma = 0.3 + 2.7*(t_rise - 60e-6)/100e-6
-let i_off_ma = 3 - 2.7*(t_fall - 160e-6)/100e-6
+meas tran i_on find i(vload_meter) at=$&t_rise
+meas tran i_off find i(vload_meter) at=$&t_fall
+let i_on_ma = i_on*1000
+let i_off_ma = i_off*1000
 echo "i_on_ma = $&i_on_ma"
 echo "i_off_ma = $&i_off_ma"
 

@@ -60,8 +60,11 @@ listed in the README. A corner that has not been run is said to be open.
      - Two probes, at feedback and in series with cb, each PM the smallest over every unity crossing
        of both loops. Because the whole regulator has no DC operating point in ngspice, the loop
        gains are taken from pulse injections in a settled transient instead of an AC run
-     - stability and ringing benches; the under-compensated fault is not planted yet
-     - bench built; fault pending
+     - stability and ringing benches; the fault tests/faults/ea_cb_fifth.patch (cb cut to a
+       fifth) against pm_no_load
+     - bench built; the fault turns the zero-load margin at tt to about 14 deg, while at ff_hot its
+       inner loop gain stays below unity and sets no margin of its own (stability bench,
+       benches/lib/margin.tcl)
    * - DR6
      - Level shifter inside the Cb loop: right-half-plane pair in the large state
      - serious
@@ -176,8 +179,9 @@ corner is named; the sign-off run of every corner is summarised in the README.
      - tests/margin.test in make test (known margins within 1 deg and unity within 3%, a doubled
        frequency, a flipped sign, a voltage run alone, both orders of three crossings, missing,
        garbled and truncated tables)
-     - 14 of 14 cases pass; a loop gain with no unity crossing and an operating point out of
-       regulation now stop the bench (at ss_cold the operating point lands with VOUT near 0 V)
+     - 15 of 15 cases pass; an outer loop gain with no unity crossing and an operating point out
+       of regulation under every solver setting stop the bench, and an inner loop gain below unity
+       over the whole band sets no margin and prints its peak instead
    * - DR17
      - A 20 to 0 mA release leaves VOUT high for microseconds
      - moderate
@@ -191,7 +195,8 @@ corner is named; the sign-off run of every corner is summarised in the README.
      - Gear integration and one value a name in the in-deck search, which the tester procedure will
        replace
      - vout_trimmed over 30 samples, the untrimmed spread row
-     - each figure printed once; 5 of 30 samples still stop in the search, listed
+     - each figure printed once; the tester procedure (tester/lovar_trim.tcl) replaced the in-deck
+       search and trims every one of the 30 samples
    * - DR19
      - ss_cold, VIN 1.5 V: 20 mA at 0.3 V of dropout needs both gates near 0.35 V
      - moderate

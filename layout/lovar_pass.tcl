@@ -233,7 +233,7 @@ set pmos_devices {
     XMU0  2.5  4    1   pull_bias pull_bias VIN VIN
     XMU1  8    4    10  large_drive pull_bias VIN VIN
     XMP   4    0.4  1   gate_large large_on VIN VIN
-    XMT0  2    4    1   threshold threshold VIN VIN
+    XMT0  3    4    1   threshold threshold VIN VIN
     XMT1  2    4    1   sense threshold VIN VIN
     XMT2  2    4    1   sense threshold VIN VIN
     XMT3  2    4    1   sense threshold unit_source VIN
@@ -243,6 +243,7 @@ set pmos_devices {
     XML1  1    0.4  1   large_on_n decision VIN VIN
     XML2  1    0.4  1   large_on_n enable_vin VIN VIN
     XML5  4    0.4  1   large_on large_on_n VIN VIN
+    XMA   8    0.4  2   replica_drain gate_small VOUT VIN
     XMS3  20   0.4  4   clamp_bottom clamp_bottom clamp_middle clamp_middle
     XMF   20   0.4  4   clamp_drain clamp_bottom large_drive large_drive
 }
@@ -265,7 +266,7 @@ set nmos_devices {
 }
 
 set tracks {
-    VIN gate_small gate_large sense threshold enable_vin enable_vin_n bias_shift bias_compare
+    VOUT VIN gate_small gate_large sense threshold enable_vin enable_vin_n bias_shift bias_compare
     large_on large_on_n decision replica_source replica_drain large_drive pull_bias pull_switch
     unit_source clamp_middle clamp_bottom clamp_drain nand_mid VSS
 }
@@ -463,6 +464,15 @@ set y [dict get $track_y VSS]
 rect metal4 11.0 [expr {$y - 0.2}] 12.5 [expr {$vss_top - 0.2}]
 via via3 11.75 $y
 via via3 11.75 [expr {$vss_bottom + 1.5}]
+
+# VOUT, the lowest track, down to its bus
+set y [dict get $track_y VOUT]
+set vout_column [expr {$array_left + 1.0}]
+rect metal4 [expr {$vout_column - 0.3}] [expr {$vout_bottom + 0.5}] [expr {$vout_column + 0.3}] [expr {$y + 0.2}]
+for {set step 0} {$step < 5} {incr step} {
+    via via3 $vout_column [expr {$vout_bottom + 1.5 + 2.0 * $step}]
+}
+via via3 $vout_column $y
 
 # release capacitor over the left end: Metal5 plate on VIN, TopMetal1 on clamp_bottom
 set cap_x 13.0

@@ -27,6 +27,9 @@ XMB3 clamp_bottom bias_shift VSS VSS sg13_hv_nmos w=0.4u l=4u ; 0.05 uA clamp st
 XMR1 replica_source gate_small VIN VIN sg13_hv_pmos w=1u l=0.4u ; 1/320 of MP1
 XMR2 replica_drain large_on_n replica_source VIN sg13_hv_pmos w=4u l=0.4u ; off in the small state
 
+* dropout assist
+XMA replica_drain gate_small VOUT VIN sg13_hv_pmos w=16u l=0.4u ng=2 ; conducts only once MP1's gate sits a threshold below its drain, that is with MP1 in triode, and adds to the replica's excess
+
 * excess current mirror
 XMN1 replica_drain replica_drain VSS VSS sg13_hv_nmos w=2u l=1u ; unit
 XMN2 large_drive replica_drain VSS VSS sg13_hv_nmos w=8u l=1u ng=4 ; four units, MP2 at the replica density less the offset, so the large state adds a loop gain of about eight and not thirty
@@ -50,7 +53,7 @@ XMU3 pull_switch large_on VSS VSS sg13_hv_nmos w=1u l=0.5u ; large state only
 XMP gate_large large_on VIN VIN sg13_hv_pmos w=4u l=0.4u ; holds MP2 off
 
 * threshold mirror
-XMT0 threshold threshold VIN VIN sg13_hv_pmos w=2u l=4u ; 0.40 uA from the bias block
+XMT0 threshold threshold VIN VIN sg13_hv_pmos w=3u l=4u ; 0.40 uA from the bias block, so a unit carries 0.27 uA and switch-in sits near 1.2 mA of load
 XMT1 sense threshold VIN VIN sg13_hv_pmos w=2u l=4u ; unit
 XMT2 sense threshold VIN VIN sg13_hv_pmos w=2u l=4u ; unit
 XMT3 sense threshold unit_source VIN sg13_hv_pmos w=2u l=4u ; unit removed in the large state
