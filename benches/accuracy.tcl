@@ -19,7 +19,7 @@ puts "vout_trim_v = [dict get $trim vout]"
 
 set deck [ngspice::head "lovar accuracy at code $code" $header $netlist $root \
     ".param code=$code regulation=1 sweep=0" \
-    ".options method=gear reltol=1e-4"]
+    ".options method=trap trtol=1 reltol=1e-4"]
 append deck {
 .param vin_a={sweep*1.8 + (1 - sweep)*vdd}
 .param vin_b={sweep*2.5 + (1 - sweep)*vdd}
@@ -45,7 +45,7 @@ iload_sweep 0 load_control pwl(0 0 38u 0 38.1u {2m*sweep} 55u {2m*sweep} 55.1u {
 .control
 * load regulation
 save v(VOUT)
-tran 50n 85u 0 200n uic
+tran 50n 85u uic
 meas tran vout_0 avg v(VOUT) from=50u to=54u
 meas tran vout_20 avg v(VOUT) from=80u to=84u
 let loadreg_mv_per_ma = abs(vout_0 - vout_20)*1000/20
@@ -60,7 +60,7 @@ set vout_min = 10
 set points = 0
 foreach temperature -40 27 105
   option temp=$temperature
-  tran 50n 260u 0 200n uic
+  tran 50n 260u uic
   foreach t_read 54 69 109 129 144 184 204 219 259
     let t_end = $t_read*1e-6
     let t_begin = t_end - 3e-6

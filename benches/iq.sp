@@ -16,7 +16,7 @@ xload VOUT load_control load_sink
 
 .control
 save v(VOUT) i(vin)
-tran 50n 150u 0 1u uic
+tran 50n 150u uic
 meas tran iq_a avg i(vin) from=100u to=150u
 let iq_ua = -iq_a*1e6
 meas tran vout_v avg v(VOUT) from=100u to=150u

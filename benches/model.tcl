@@ -116,7 +116,7 @@ xload VOUT load_control load_sink
 iload 0 load_control pwl($points)
 .control
 save v(VOUT)
-tran 20n ${stop_us}u 0 200n uic
+tran 20n ${stop_us}u uic
 set wr_singlescale
 wrdata transistor_vout.txt v(VOUT)
 .endc

@@ -32,7 +32,7 @@ xload_1 VOUT_1 load_1 load_sink
 
 .control
 save v(VIN) v(VOUT_0) v(VOUT_1) v(x1.xpass.large_on)
-tran 50n 260u 0 500n uic
+tran 50n 260u uic
 meas tran level_full find v(x1.xpass.large_on) at=255u
 let state_full = level_full/v(VIN)[length(time)-1]
 echo "state_full = $&state_full"

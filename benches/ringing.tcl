@@ -51,7 +51,7 @@ x3 VIN DVDD en_measure l3 step_copy
 .control
 * switch-in and switch-out on a slow ramp
 save v(VIN) v(xs.xpass.large_on)
-tran 50n 270u 0 1u uic
+tran 50n 270u uic
 let half = v(VIN)[length(time)-1]/2
 meas tran t_on when v(xs.xpass.large_on)=$&half rise=1 from=55u
 meas tran t_off when v(xs.xpass.large_on)=$&half fall=1 from=160u
@@ -68,7 +68,7 @@ alterparam measure = 1
 reset
 
 save v(VIN) v(x0.VOUT) v(x1.VOUT) v(x2.VOUT) v(x3.VOUT) v(x1.xreg.xpass.large_on) v(x2.xreg.xpass.large_on)
-tran 20n 100u 0 200n uic
+tran 20n 100u uic
 let half = v(VIN)[length(time)-1]/2
 meas tran level_small find v(x1.xreg.xpass.large_on) at=79u
 meas tran level_large find v(x2.xreg.xpass.large_on) at=79u

@@ -37,7 +37,7 @@ iload 0 load pwl(0 30u 60u 30u 160u 300u 260u 30u)
 xload VOUT load load_sink
 .control
 save v(VIN) v(xs.xpass.large_on)
-tran 50n 270u 0 1u uic
+tran 50n 270u uic
 let half = v(VIN)[length(time)-1]/2
 meas tran t_on when v(xs.xpass.large_on)=$&half rise=1 from=55u
 meas tran t_off when v(xs.xpass.large_on)=$&half fall=1 from=160u
@@ -99,7 +99,7 @@ append settle [copies [dict keys $loads]]
 append settle {
 .control
 set filetype=ascii
-tran 50n 100u 99.9u 1u uic
+tran 50n 100u 99.9u 50n uic
 write settled.raw
 .endc
 .end

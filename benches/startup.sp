@@ -26,7 +26,7 @@ xload_ramp VOUT_RAMP load_ramp load_sink
 
 .control
 save v(VOUT_EN) v(VOUT_RAMP) @n.xen.xbias.xmref.nsg13_hv_nmos[ids] @n.xramp.xbias.xmref.nsg13_hv_nmos[ids]
-tran 50n 160u 0 200n uic
+tran 50n 160u uic
 
 * settled value after enable
 meas tran vout_v avg v(VOUT_EN) from=150u to=160u

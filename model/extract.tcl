@@ -184,7 +184,7 @@ append deck [output_stage] [pass_copies] [ea_stand_in]
 append deck "vgate gate_small 0 pwl(0 $vdd 20u $top 220u -0.01 230u -0.01 430u $top)\n"
 append deck {.control
 save v(gate_small) v(gate_large) v(xpass.large_on) i(vvout) i(vcopy_small) i(vcopy_large) i(vcopy_drop) v(VIN)
-tran 20n 430u 0 1u
+tran 20n 430u
 let half = v(VIN)[length(time)-1]/2
 let i_load = i(vvout)
 meas tran t_in when v(xpass.large_on)=$&half rise=1

@@ -20,7 +20,7 @@ proc trim_reading {folder header netlist root code} {
 proc trim_run {folder header netlist root code state} {
     set deck [ngspice::head "lovar trim reading at code $code" $header $netlist $root \
         ".param code=$code" \
-        ".options method=gear reltol=1e-4"]
+        ".options method=trap trtol=1 reltol=1e-4"]
     set keep [expr {![file exists [file join $folder reading_state.txt]]}]
     if {$state eq ""} {
         set name code_$code
@@ -29,7 +29,7 @@ vin VIN 0 pwl(0 0 1u 2.5)
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
 ven en_high 0 pwl(0 0 1u {dvdd})
 }
-        set run "set filetype=ascii\nsave all\ntran 50n 70u 60u 200n uic\n"
+        set run "set filetype=ascii\nsave all\ntran 50n 70u 60u 50n uic\n"
         if {$keep} {
             append run "write reading_state.raw\n"
         }
@@ -39,7 +39,7 @@ ven en_high 0 pwl(0 0 1u {dvdd})
         set handle [open $state]
         set supplies "[read $handle]\nvin VIN 0 2.5\nvdvdd DVDD 0 {dvdd}\nven en_high 0 {dvdd}\n"
         close $handle
-        set run "save v(VOUT)\ntran 50n 30u 0 200n\n"
+        set run "save v(VOUT)\ntran 50n 30u\n"
         set stop 30
     }
     append deck $supplies {

@@ -23,5 +23,32 @@ real transition. The second solution itself has not been explained.
 After the matching change of lovar_ea-offset-spread.md the gain is 50.5 dB at tt and 48.3 dB at
 ff_hot (signoff run of signoff/lovar_ea.toml, extracted), still short of the row.
 
-Not fixed. The gain can come back through longer cascodes in the folded branches without touching
-gm_ea, which the zero-load margin needs small.
+Longer NMOS cascodes raise the gain without touching gm_ea, which the zero-load margin needs small. The ea bench run on scratch copies of the netlist (schematic) showed that the NMOS
+output cascode set the output resistance. At tt, cascodes of 1, 1.5, 2 and 3 um (at the same W/L of
+8) gave 59.4, 63.8, 66.7 and 70.2 dB against 52.3 dB at 0.5 um, while a PMOS cascode of 1 um added
+nothing. At ff_hot 2 um gave 60.7 dB and 3 um 62.8 dB.
+
+The longer cascodes slow the load step. The 0 to 20 mA edge at ff_hot gave 169, 176, 188 and 218 mV
+for cascodes of 0.5, 1, 1.5 and 3 um (loadstep deck on scratch netlists, schematic). A likely path is
+the cascodes' gate capacitance, which couples the fold nodes into vcn when cb pulls them down on the
+step. 2 pF from vcn to VSS (XCV) brought the 3 um cascodes back to 184 mV.
+
+| attempt | change | ea_dc_gain tt, ss_cold, ff_hot | side effect | run | netlist |
+|---|---|---|---|---|---|
+| 1 | XMNC1 and XMNC2 24 um by 3 um | 70.2, 67.8, 62.8 dB | step deviation 218 mV at ff_hot (limit 200), build/runs/ls_ff_a2 | scratch netlists | schematic |
+| 2 | the same and XCV, 2 pF from vcn to VSS | 70.2, 67.8, 62.8 dB | step deviation 184 mV at ff_hot, build/runs/ls_ff_a3 | build/runs/ea_a2_ext | extracted |
+
+With the release changes of the note on the release recovery and the 3 um cascodes, the step
+deviation was 187 mV at tt and 192 mV at ff_hot (build/runs/final_loadstep, schematic) and the gain
+70.7, 68.1 and 63.0 dB at tt, ss_cold and ff_hot (build/runs/final_ea_ext, extracted). The transfer at
+ss_cold showed no jump with the longer cascodes. The stability bench then read the phase margins
+below switch-in, above switch-out and at 20 mA as 21.7, 23.5 and 17.6 deg at tt and 18.3, 19.1 and
+27.7 deg at ss_cold (build/runs/final_stab_tt_ext and final_stab_ss_ext, extracted), against 27.0,
+28.6, 25.1 and 24.8, 25.8, 34.1 deg before. On the schematic at tt the same three margins were 23.3,
+24.6 and 34.2 deg with the 3 um cascodes, 30.8, 32.1 and 40.3 deg with the release changes alone, and
+30.4, 31.6 and 40.3 deg before any change (scratch copies of the netlist). The longer cascodes cost
+those margins, which must not fall, so both attempts were undone and the cascodes are 4 um by 0.5 um
+again. The row stays missed at about 50 dB.
+
+A longer cascode that keeps the inner loop's damping would need the loop through cb studied with it,
+which was not done.
