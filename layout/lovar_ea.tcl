@@ -24,7 +24,7 @@ set devices {
     XMPM2  hv_pmos  32   4     4  mirror_b      out_a         VIN
     XMPC1  hv_pmos  8    0.5   2  out_a         vcp           mirror_a
     XMPC2  hv_pmos  8    0.5   2  gate_small    vcp           mirror_b
-    XMPB3  hv_pmos  1    8     1  vcp           vcp           VIN
+    XMPB3  hv_pmos  1    2     1  vcp           vcp           VIN
     XMNB5  hv_nmos  2    2     1  vcp           vbh           VSS
     XMNB6  hv_nmos  2    2     1  vbh           vbh           VSS
     XMPB4  hv_pmos  10   1     1  vbh           boost         VIN
@@ -38,8 +38,8 @@ set devices {
     XMNR   hv_nmos  2    4     1  catch_ref     bias_ea       VSS
     XMPR   hv_pmos  1    2     1  catch_ref     catch_ref     VIN
     XMCATCH hv_pmos 2    0.5   1  release_catch catch_ref     gate_small
-    XMRD   hv_nmos  0.5  0.45  1  release_catch release_catch VSS
-    XMRO   hv_nmos  50   0.45  10 VOUT          release_catch VSS
+    XMRD   hv_nmos  1    1     1  release_catch release_catch VSS
+    XMRO   hv_nmos  20   1     20 VOUT          release_catch VSS
     XMRL1  hv_pmos  0.3  10    1  release_ramp  enable_vin_n  VIN
     XMRL2  hv_nmos  1    0.45  1  release_ramp  enable_vin_n  VSS
     XMRL3  hv_pmos  1    0.45  1  release_n     release_ramp  VIN

@@ -32,7 +32,7 @@ XMPM1 mirror_a out_a VIN VIN sg13_hv_pmos w=32u l=4u ng=4 ; sixteen times the fi
 XMPM2 mirror_b out_a VIN VIN sg13_hv_pmos w=32u l=4u ng=4 ; matched to XMPM1
 XMPC1 out_a vcp mirror_a VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; mirror cascode
 XMPC2 gate_small vcp mirror_b VIN sg13_hv_pmos w=8u l=0.5u ng=2 ; output cascode
-XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=8u ng=1 ; long, so that vcp follows the boosted branch current with the mirror well in saturation, which lets gate_small rise after a release
+XMPB3 vcp vcp VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; about a tenth of the cascode's density, so vcp follows the boosted branch current
 XMNB5 vcp vbh VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; one unit from the hv copy
 XMNB6 vbh vbh VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; hv diode for the vcp branch
 XMPB4 vbh boost VIN VIN sg13_hv_pmos w=10u l=1u ng=1 ; one master unit
@@ -56,8 +56,8 @@ XMND3 vbh enable_vin_n VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; vcp branch off
 XMNR catch_ref bias_ea VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; half copy, 0.5 uA into the catch reference
 XMPR catch_ref catch_ref VIN VIN sg13_hv_pmos w=1u l=2u ng=1 ; catch reference, fixed so that the boost cannot lower it
 XMCATCH release_catch catch_ref gate_small VIN sg13_hv_pmos w=2u l=0.5u ng=1 ; conducts once gate_small is within a threshold of VIN
-XMRD release_catch release_catch VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; diode for the spilled current, short because it charges XMRO's gate from a few tens of nA
-XMRO VOUT release_catch VSS VSS sg13_hv_nmos w=50u l=0.45u ng=10 ; a hundred times the spilled current, so that the little the catch draws with no load at ff_hot holds VOUT
+XMRD release_catch release_catch VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; diode for the spilled current
+XMRO VOUT release_catch VSS VSS sg13_hv_nmos w=20u l=1u ng=20 ; twenty units of the spilled current
 
 * delayed release of the pass gate
 * The output is held at VIN for about 1.5 us after enable, so that cb charges through the cascode

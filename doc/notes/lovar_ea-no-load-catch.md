@@ -33,3 +33,13 @@ The catch still conducts with no load at ff_hot, and the residue grows at 105 C 
 whose catch threshold or MP1 lies to the other side (see the note on mismatch sample 4). A catch that
 does not depend on a gate-to-VIN threshold, for example one keyed on a replica of MP1's current, would
 remove the conflict, but it was not tried.
+
+## Undone
+
+With attempt 2 in place the accuracy bench over mismatch read 1.2270 V at tt sample 4 (limit 1.218 V,
+met at 1.2135 V before), from 1.218 to 1.227 V at no load at every temperature and supply, against
+1.1965 V at 1 mA (run build/runs/c_acc_mc, extracted, together with the lovar_pass changes of the
+notes on dropout reach and handover time). That sample's untrimmed VOUT was 1.1655 V, so it was
+trimmed up seven codes. The cause was not probed. Because the mismatch row had been met, attempt 2
+was undone and lovar_ea is back at its earlier sizes; vout_accuracy_high at ff_hot and the release
+recovery stay pending.

@@ -33,3 +33,7 @@ last run the largest step deviation is 157, 133 and 180 mV at tt, ss_cold and ff
 against 169 mV at ff_hot with the 1:100 mirror alone, and the release peak is 1.337, 1.314 and 1.375 V
 (limit 1.4 V). The remaining time at ff_hot is set by MP1's current at the highest gate voltage the
 amplifier reaches while the boost decays, which the dynamic bias sets.
+
+These changes were undone with those of the note on VOUT with no load, because with them mismatch
+sample 4 read 1.2270 V at no load at tt (limit 1.218 V), a row that had been met. The release
+recovery stays pending at its earlier figures.
