@@ -233,7 +233,7 @@ set pmos_devices {
     XMU0  2.5  4    1   pull_bias pull_bias VIN VIN
     XMU1  8    4    10  large_drive pull_bias VIN VIN
     XMP   4    0.4  1   gate_large large_on VIN VIN
-    XMT0  3    4    1   threshold threshold VIN VIN
+    XMT0  2    4    1   threshold threshold VIN VIN
     XMT1  2    4    1   sense threshold VIN VIN
     XMT2  2    4    1   sense threshold VIN VIN
     XMT3  2    4    1   sense threshold unit_source VIN

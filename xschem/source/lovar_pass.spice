@@ -53,7 +53,7 @@ XMU3 pull_switch large_on VSS VSS sg13_hv_nmos w=1u l=0.5u ; large state only
 XMP gate_large large_on VIN VIN sg13_hv_pmos w=4u l=0.4u ; holds MP2 off
 
 * threshold mirror
-XMT0 threshold threshold VIN VIN sg13_hv_pmos w=3u l=4u ; 0.40 uA from the bias block, so a unit carries 0.27 uA and switch-in sits near 1.2 mA of load
+XMT0 threshold threshold VIN VIN sg13_hv_pmos w=2u l=4u ; 0.40 uA from the bias block
 XMT1 sense threshold VIN VIN sg13_hv_pmos w=2u l=4u ; unit
 XMT2 sense threshold VIN VIN sg13_hv_pmos w=2u l=4u ; unit
 XMT3 sense threshold unit_source VIN sg13_hv_pmos w=2u l=4u ; unit removed in the large state

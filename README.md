@@ -4,8 +4,8 @@ LOVAR is a capacitorless 1.2 V low-dropout regulator, a hard macro on IHP SG13G2
 supplies 0 to 20 mA from a 1.8 to 3.3 V input with only the load's 100 pF on VOUT, and it sets VOUT
 from a 0.6 V reference through an rppd divider with a 5-bit production trim. The pass device is split:
 a 320 um sg13_hv PMOS (MP1) carries light loads alone, and a 2560 um array of the same unit finger
-(MP2) is released by a load-current comparator with hysteresis above about 1.2 mA and parked again
-below about 0.8 mA. The boundary comes from the breakup criterion (doc/breakup.md): one full-size
+(MP2) is released by a load-current comparator with hysteresis above about 1.9 mA and parked again
+below about 1.2 mA. The boundary comes from the breakup criterion (doc/breakup.md): one full-size
 pass device deviates most per mA of step below 1 mA.
 
 The whole regulator is on transistors and runs at tt, ss_cold and ff_hot. lovar_ea and lovar_pass are
@@ -126,7 +126,8 @@ below the knee and for its own ceiling during the handover (DR1), and the thresh
 the criterion has flattened: switch-in at 1.2 mA and switch-out at 0.8 mA as the design's aim, a ratio
 of 1.5 that keeps a crossing from chattering. The handover bench meters the load, because the
 benches' load sink delivers about 14 times its bench current at 1 mA and 10.4 times at 20 mA, not 10
-(doc/notes/benches-load-sink-ratio.md). Read that way, the first cut switched in at 1.88 mA. The
-threshold mirror now gives each unit 0.27 uA, and with MP1's sense finger, which reads about 1.1 times
-its width ratio, the metered thresholds are 1.23 and 0.78 mA at tt (handover bench, schematic), within
-the 25% that the plan allows. Two rows hold them there at every corner.
+(doc/notes/benches-load-sink-ratio.md). Read that way, the comparator's threshold units of 0.4 uA and
+MP1's sense finger, which reads about 1.1 times its width ratio, put the thresholds at 1.88 and
+1.16 mA at tt (handover bench, extracted), above the 25% that the plan allows. Units of 0.27 uA met
+that budget at every corner but let the comparator glitch at switch-out at ss_cold, and were undone,
+so both threshold rows are pending.

@@ -4,8 +4,8 @@ LOVAR is a capacitorless 1.2 V low-dropout regulator, a hard macro on IHP SG13G2
 from a 1.8 to 3.3 V input and is stable with only the load's 100 pF on VOUT. VOUT is set from a 0.6 V
 reference through an rppd divider with a 5-bit production trim of about +/-6%. The pass device is split
 into a small PMOS (MP1, 320 um) for light loads and an array of the same unit finger (MP2, 2560 um),
-which a load-current comparator with hysteresis switches in above about 1.2 mA and parks below about
-0.8 mA.
+which a load-current comparator with hysteresis switches in above about 1.9 mA and parks below about
+1.2 mA.
 
 The figures below come from one run of the project's CI on a clean clone (`.ci/run`, which runs
 `make test`, on 2026-12-25), at tt (VIN 2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C),

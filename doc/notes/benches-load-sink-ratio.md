@@ -32,6 +32,12 @@ the thresholds in bench current, which needs no conversion.
 
 The handover bench meters the load and reads both thresholds from it, and two project rows hold them
 to 0.9 to 1.5 mA and 0.6 to 1.0 mA at every corner. In lovar_pass the threshold mirror's diode XMT0
-was widened from 2 to 3 um, so that each unit carries 0.27 uA instead of 0.4 uA. With the schematic at
-tt the handover bench then read 1.233 and 0.778 mA and a ratio of 1.59 (run build/runs/lead_thr_tt2 of
-the pass block's work tree, with the dropout device of lovar_pass-dropout-reach.md in place).
+was widened from 2 to 3 um, so that each unit carried 0.27 uA instead of 0.4 uA. The clean-clone CI
+run of commit 8c2aae9 then read 1.26 and 0.74 mA at tt, 1.33 and 0.82 mA at ss_cold and 1.24 and
+0.70 mA at ff_hot (extracted), but at ss_cold large_on fell at switch-out, rose again for 6 ns and
+fell once more, so the bench counted two changes for that crossing, a row that had been met. The
+smaller units leave the sense node less overdrive against the kick of the hysteresis switch (see
+the note on the comparator kick). XMT0 is back at 2 um, the comparator changes once a crossing at
+the three corners and over ten samples at tt, and the thresholds are 1.88 and 1.16 mA at tt, 1.96
+and 1.24 mA at ss_cold and 1.89 and 1.14 mA at ff_hot (run build/runs/d_handover, extracted). Both
+threshold rows are pending.

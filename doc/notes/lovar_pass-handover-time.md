@@ -56,12 +56,11 @@ ramp's floor clear, but it would be a fourth attempt on this row and was not sim
 that was run: the phase margins at tt and ff_hot rose by 1 to 5 degrees, release recovery fell from 2.8 to 2.4 us
 at tt, and dropout and idle current stayed within their limits.
 
-## Threshold moved to the plan's switch-in
+## Threshold units of 0.27 uA
 
 The handover bench now reads its thresholds from the metered load (note on the load sink's ratio), which put
-switch-in at 1.88 mA at tt against the plan's 1.2 mA. XMT0 was widened from 2 to 3 um, so each threshold unit
-carries 0.27 uA, and switch-in and switch-out became 1.23 and 0.78 mA at tt, 1.31 and 0.85 mA at ss_cold and
-1.22 and 0.75 mA at ff_hot, with ratios of 1.55 to 1.62 and 1.55 to 1.62 over three mismatch samples (schematic,
-build/runs/v_handover_*). This change is the fix of the threshold rows, not a fourth attempt at this row. With it,
-and the dropout device in place, the handover time was 168.1, 177.6 and 171.8 ns at tt, ss_cold and ff_hot
-(build/runs/v_loadstep_*, schematic), still short of 100 ns; attempt 3 above stays the best figure.
+switch-in at 1.88 mA at tt against the plan's 1.2 mA. XMT0 widened from 2 to 3 um, so that each threshold unit
+carried 0.27 uA, gave switch-in and switch-out of 1.23 and 0.78 mA at tt on the schematic and a handover time of
+168.1, 177.6 and 171.8 ns at tt, ss_cold and ff_hot (build/runs/v_loadstep_*, schematic). In the clean-clone run
+(extracted) the comparator glitched at switch-out at ss_cold, so the change was undone (note on the load sink's
+ratio). Attempt 3 above stays the best figure of this row.
