@@ -188,7 +188,8 @@ corner is named; the sign-off run of every corner is summarised in the README.
      - Release path in lovar_ea: the mirror's current that MP1 no longer takes spills through a
        catch device into a 1:20 NMOS discharge of VOUT, with a reference of its own
      - loadstep prints each release edge's overshoot; rows release_peak and release_recovery
-     - peak 1.32, 1.30 and 1.36 V met; recovery 3.0, 2.9 and 7.6 us against 2 us, listed
+     - peak 1.33, 1.31 and 1.36 V met; recovery 2.7, 2.9 and 4.6 us against 2 us (head, extracted),
+       listed after recorded attempts (best 1.93, 2.24 and 2.57 us, undone for a mismatch sample)
    * - DR18
      - The trim bench stops on one sample and prints the untrimmed VOUT twice
      - moderate
@@ -202,15 +203,17 @@ corner is named; the sign-off run of every corner is summarised in the README.
      - moderate
      - The dropout bench prints gate_small_v and gate_large_v where VOUT has fallen 1%
      - dropout at ss_cold
-     - 545 mV at ss_cold with gate_small at 0.45 V and gate_large at 0.63 V; gate_large's floor is
-       not low enough, listed
+     - met: 236 mV at ss_cold (CI run of commit 8c2aae9, extracted) once a PMOS from VOUT gated by
+       gate_small (XMA) adds to the replica's excess with MP1 in triode; the lockout now sets the
+       figure
    * - DR20
      - t_handover_ns stopped at the comparator's edge, not at MP2 carrying current
      - moderate
      - The load-step bench reads MP2's current from a copy of MP2 on its terminal voltages and ends
        the figure where it reaches a tenth of the load; the comparator's edge is printed beside it
      - loadstep.t_handover_ns against 100 ns at every corner
-     - 205, 230 and 190 ns at the three corners, listed; MP1's ceiling row was not raised
+     - 206, 230 and 191 ns at the three corners (head, extracted), listed after three recorded
+       attempts (best 55, 53 and 61 ns, undone); MP1's ceiling row was not raised
 
 Review of the changed loop
 --------------------------

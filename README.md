@@ -55,40 +55,46 @@ in doc/lovar_ea.png and doc/lovar_pass.png, made by layout/snapshot.py with `mak
 
 ## Results
 
-The figures come from one run of the CI on a clean clone (`.ci/run`, which runs `make test`, on
-2026-12-25), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C), with lovar_ea and
-lovar_pass simulated from their extracted netlists (capacitance only) and the other cells from their
-schematics. Rows marked missed are listed in signoff/pending with their figures, and the sign-off of
-signoff/lovar.toml ends SIGNOFF OPEN. The ringing figures come from a run of the ringing bench on the
-same design (build/runs/v3_ring, extracted).
+The figures come from one run of the CI on a clean clone of commit 8c2aae9 (`.ci/run`, which runs
+`make test`, on 2026-12-25), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C),
+with lovar_ea and lovar_pass simulated from their extracted netlists (capacitance only) and the other
+cells from their schematics. That commit had threshold units of 0.27 uA in lovar_pass, which let the
+comparator glitch at switch-out at ss_cold, so its sign-off of signoff/lovar.toml ended SIGNOFF FAIL on
+that row; the head has the units back at 0.4 uA. The rows that depend on the thresholds were run
+again on the head, extracted: switch-in and switch-out, the hysteresis ratio, the load steps, the
+handover time, the phase margins, the ringing and the model (runs build/runs/d_handover, h_loadstep,
+h_stability, h_ringing and h_model). The trim, accuracy, PSRR, start-up, dropout, bias and pass-device
+rows are from the CI run and were not run again on the head; the trim and accuracy benches load the
+part with 1.39 mA, at which the CI run's design had MP2 switched in and the head has it parked. Rows
+marked missed are listed in signoff/pending with their figures.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
 | VOUT after enable | 1 mA, middle code | 1.2001 V | 1.1993 V | 1.2010 V | 1.182 to 1.218 V |
-| VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1976 to 1.2023 V | | | 1.196 to 1.204 V |
-| VOUT before trim | middle code, same 30 samples | 1.1711 to 1.2314 V | | | reported |
-| VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1966 to 1.2081 V | 1.1980 to 1.2051 V | 1.1948 to 1.2188 V (missed) | 1.182 to 1.218 V |
-| the same over mismatch | 10 samples at tt | 1.1806 to 1.2135 V (missed at one sample) | | | 1.182 to 1.218 V |
-| load regulation | 0 to 20 mA at the corner's supply | 0.23 mV/mA | 0.14 mV/mA | 1.01 mV/mA | 0.5 mV/mA (stretch) |
+| VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1978 to 1.2020 V | | | 1.196 to 1.204 V |
+| VOUT before trim | middle code, same 30 samples | 1.1722 to 1.2310 V | | | reported |
+| VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1969 to 1.2081 V | 1.1980 to 1.2053 V | 1.1950 to 1.2188 V (missed) | 1.182 to 1.218 V |
+| the same over mismatch | 10 samples at tt | 1.1846 to 1.2136 V | | | 1.182 to 1.218 V |
+| load regulation | 0 to 20 mA at the corner's supply | 0.24 mV/mA | 0.14 mV/mA | 1.01 mV/mA | 0.5 mV/mA (stretch) |
 | quiescent current | no load | 17.1 uA | | | at most 20 uA |
-| start-up time | from EN, from a VIN ramp | 17.0, 22.3 us | 20.9, 28.0 us | 12.5, 16.4 us | at most 100 us |
+| start-up time | from EN, from a VIN ramp | 17.0, 22.3 us | 20.9, 27.9 us | 12.5, 16.4 us | at most 100 us |
 | start-up peak and lowest VOUT | both start-ups | 1.2045 V, -0.3 mV | 1.2028 V, -0.2 mV | 1.2025 V, -0.4 mV | 1.26 V, -0.1 V |
-| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA, 1 us edges | 152 mV | 148 mV | 160 mV | at most 200 mV (stretch 120) |
-| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.322 V, 2.7 us | 1.306 V, 2.8 us | 1.357 V, 4.6 us | 1.4 V, 2 us (recovery missed) |
-| switch-in and switch-out load | slow ramp | 1.42, 0.80 mA | 1.51, 0.89 mA | 1.42, 0.78 mA | ratio at least 1.3 |
-| hysteresis ratio over mismatch | 10 samples at tt | 1.66 to 1.88 | | | at least 1.3 |
-| handover time | to MP2 carrying a tenth of the load | 205 ns | 230 ns | 190 ns | at most 100 ns (missed) |
-| phase margin, no load | | 65.0 deg | 72.4 deg | 81.7 deg | at least 45 deg |
-| phase margin below switch-in, above switch-out, at 20 mA | | 27.0, 28.6, 25.1 deg | 24.8, 25.8, 34.1 deg | 31.1, 33.1, 25.2 deg | at least 45 deg (missed) |
-| unity-gain frequency of the outer loop, no load | | 278 kHz | 237 kHz | 258 kHz | |
+| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA, 1 us edges | 155 mV | 161 mV | 164 mV | at most 200 mV (stretch 120) |
+| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.325 V, 2.7 us | 1.309 V, 2.9 us | 1.361 V, 4.6 us | 1.4 V, 2 us (recovery missed) |
+| switch-in and switch-out load | slow ramp, metered | 1.88, 1.16 mA | 1.96, 1.24 mA | 1.89, 1.14 mA | 0.9 to 1.5, 0.6 to 1.0 mA (missed); ratio at least 1.3 |
+| hysteresis ratio over mismatch | 10 samples at tt | 1.55 to 1.71 | | | at least 1.3 |
+| handover time | to MP2 carrying a tenth of the load | 206 ns | 230 ns | 191 ns | at most 100 ns (missed) |
+| phase margin, no load | | 64.4 deg | 72.0 deg | 81.6 deg | at least 45 deg |
+| phase margin below switch-in, above switch-out, at 20 mA | | 27.5, 29.2, 25.7 deg | 25.3, 26.7, 34.7 deg | 31.7, 33.7, 25.9 deg | at least 45 deg (missed) |
+| unity-gain frequency of the outer loop, no load | | 276 kHz | 237 kHz | 258 kHz | |
 | ringing damping, no load and 20 mA | 5% load steps, 100 ns edges | 0.60, 0.16 | 0.51, 0.25 | 0.60, 0.18 | at least 0.4 (20 mA missed) |
-| PSRR at 10 kHz | no load, 20 mA | 59.7, 55.0 dB | 57.4, 44.5 dB | 39.0 (missed), 57.0 dB | at least 40 dB |
-| dropout | 20 mA, VOUT 1% low | | 400 mV (missed) | | at most 300 mV |
+| PSRR at 10 kHz | no load, 20 mA | 59.0, 54.7 dB | 56.9, 44.5 dB | 38.9 (missed), 56.7 dB | at least 40 dB |
+| dropout | 20 mA, VOUT 1% low | | 236 mV | | at most 300 mV |
 | MP1 alone at VOUT 1.0 V | gate at the amplifier's floor | 29.1 mA | 8.3 mA | 61.2 mA | at least 5 mA |
 | parked MP2 array off current | | 0.16 nA | 0.1 pA | 0.12 uA | at most 1 uA |
 | bias current of the amplifier | smallest after either start-up | 1.01 uA | 0.72 uA | 1.42 uA | at least 0.25 uA |
-| error amplifier DC gain | lovar_ea alone, its own configuration | 49.9 dB | 53.1 dB | 52.3 dB | at least 60 dB (missed) |
-| step deviation, model and transistors | load steps as above | 137.6, 152.0 mV (9.4%) | 124.2, 147.4 mV (15.8%) | 169.1, 159.9 mV (5.8%) | within 25% |
+| error amplifier DC gain | lovar_ea alone, its own configuration | 52.3 dB | 53.1 dB | 49.9 dB | at least 60 dB (missed) |
+| step deviation, model and transistors | load steps as above | 140.3, 154.9 mV (9.5%) | 127.8, 160.0 mV (20.1%) | 171.4, 163.8 mV (4.6%) | within 25% |
 
 The drawn cells are DRC clean in the kit's KLayout deck, LVS matched by netgen, and clean in the project's
 own LU.b and wide-metal checks (layout/rules). lovar_ea covers 21,048 um2 and lovar_pass 21,237 um2. The
@@ -105,6 +111,12 @@ sign-off command `signoff`. Only a sign-off run whose last line is SIGNOFF PASS 
 make sim     # the whole regulator at tt: start-up and load-step figures, doc/startup.png, doc/loadstep.png
 make test    # everything CI runs: netlists, layouts, rule checks, tests, signoff run on each configuration
 ```
+
+The command benches read their figures in Tcl (benches/lib), and `make test` runs known-answer tests of
+those measurements before any sign-off: loop gain and margins (tests/margin.test), damping
+(tests/damping.test), ripple (tests/ripple.test), release peak, recovery and crossings
+(tests/loadstep.test), the model's step deviation (tests/model.test), the tester procedure
+(tests/tester.test) and the project's own rule checks (tests/rules.test), 115 cases in all.
 
 `make logic` runs the trim register's Icarus benches and `make flow` the OpenROAD flow, each alone.
 The tester procedure runs as `tclsh tester/lovar_trim.tcl estimate|choose DATALOG` on a tester's
