@@ -87,7 +87,7 @@ marked missed are listed in signoff/pending with their figures.
 | phase margin, no load | | 64.4 deg | 72.0 deg | 81.6 deg | at least 45 deg |
 | phase margin below switch-in, above switch-out, at 20 mA | | 27.5, 29.2, 25.7 deg | 25.3, 26.7, 34.7 deg | 31.7, 33.7, 25.9 deg | at least 45 deg (missed) |
 | unity-gain frequency of the outer loop, no load | | 276 kHz | 237 kHz | 258 kHz | |
-| ringing damping, no load and 20 mA | 5% load steps, 100 ns edges | 0.60, 0.16 | 0.51, 0.25 | 0.60, 0.18 | at least 0.4 (20 mA missed) |
+| ringing damping, no load and 20 mA | 5% load steps, 100 ns edges | 0.60, 0.16 | 0.53, 0.24 | 0.60, 0.16 | at least 0.4 (20 mA missed) |
 | PSRR at 10 kHz | no load, 20 mA | 59.0, 54.7 dB | 56.9, 44.5 dB | 38.9 (missed), 56.7 dB | at least 40 dB |
 | dropout | 20 mA, VOUT 1% low | | 236 mV | | at most 300 mV |
 | MP1 alone at VOUT 1.0 V | gate at the amplifier's floor | 29.1 mA | 8.3 mA | 61.2 mA | at least 5 mA |
