@@ -63,9 +63,10 @@ comparator glitch at switch-out at ss_cold, so its sign-off of signoff/lovar.tom
 that row; the head has the units back at 0.4 uA. The rows that depend on the thresholds were run
 again on the head, extracted: switch-in and switch-out, the hysteresis ratio, the load steps, the
 handover time, the phase margins, the ringing and the model (runs build/runs/d_handover, h_loadstep,
-h_stability, h_ringing and h_model). The trim, accuracy, PSRR, start-up, dropout, bias and pass-device
-rows are from the CI run and were not run again on the head; the trim and accuracy benches load the
-part with 1.39 mA, at which the CI run's design had MP2 switched in and the head has it parked. Rows
+h_stability, h_ringing and h_model). The trim bench over its 30 samples and the accuracy bench at the
+three corners were run again on the head too (h_trim, h_accuracy) and gave the CI run's figures to the
+last digit shown. The accuracy over mismatch, PSRR, start-up, dropout, bias and pass-device rows are
+from the CI run and were not run again on the head. Rows
 marked missed are listed in signoff/pending with their figures.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
