@@ -1,5 +1,6 @@
-# Loop-gain figures from ac data: phase margin over every unity crossing, gain margin,
-# first unity frequency, or the peak of a loop gain that stays below unity. Used by the stability bench and by its known-answer tests.
+# Loop-gain figures from ac data: phase margin over every unity crossing, gain margin, first unity
+# frequency, or the peak of a loop gain that stays below unity. Used by the stability bench and by
+# its known-answer tests.
 
 namespace eval margin {}
 
