@@ -115,8 +115,10 @@ set runs {outer_v {1 0 0 0} outer_i {0 1 0 0} inner_v {0 0 1 0} inner_i {0 0 0 1
 # Solver settings, tried in turn until the operating point regulates: at ss_cold some copies
 # converged from their nodesets only with a shunt of 1 TOhm at every node and more iterations,
 # and others only without them, and a failed one falls back to a transient operating point with
-# VOUT near 0 V. The shunt draws 1 pA per volt, far below any current of the loop.
-set solvers {{rshunt=1e12 itl1=1000} {} {rshunt=1e10 itl1=1000}}
+# VOUT near 0 V. The shunt draws 1 pA per volt, far below any current of the loop. The last setting
+# loosens the operating point's tolerances tenfold (10 uV, 10 pA), which found the zero-load copy at
+# ss_cold after the others had failed with cb cut to a fifth.
+set solvers {{rshunt=1e12 itl1=1000} {} {rshunt=1e10 itl1=1000} {rshunt=1e11 itl1=2000 abstol=1e-11 vntol=1e-5}}
 set k 0
 foreach {name load} $loads {
     foreach solver $solvers {

@@ -9,3 +9,18 @@ Three faults of the stability and trim benches were met while the loop was chang
 | the trim search stopped on mismatch samples | time step too small inside the 32-code search: 5 of 30 samples with the trapezoidal method, and sample 1 at 96 us with gear | not fixed; the trapezoidal method is kept, and the tester procedure will replace the in-deck search |
 
 The ss_cold operating point itself is not mended, so the stability rows have no value there.
+
+## The compensation fault at ss_cold
+
+The clean-clone CI run of the commit that undid the smaller threshold units found no operating
+point in regulation for the zero-load copy at ss_cold with cb cut to a fifth (the planted
+compensation fault), under any of the three settings. Every setting ended in ngspice's transient
+operating point with VOUT near 0 V, so the fault's run gave no figure and the fault counted as not
+caught. The settling transient of that copy had reached 1.20098 V by 45 us and held it to 150 us
+(a scratch copy of the settling deck, schematic), so the copy regulates and only the operating-point
+solve failed. Five further settings were tried on the zero-load copy alone (scratch copies of its
+AC deck): a shunt of 1 GOhm, a gmin of 1e-15, the KLU solver, and looser tolerances (abstol 1e-11,
+vntol 1e-5) with a shunt of 1 TOhm all failed; the looser tolerances with a 100 GOhm shunt and 2000
+iterations converged at 1.20121 V. That setting is now tried last, after the three of before, so the
+figures of copies that converged before do not change. With it the fault's stability run at ss_cold
+gave 18.14 deg at zero load (a patched copy of the project, run f_ss2, extracted cells).
