@@ -37,3 +37,29 @@ amplifier reaches while the boost decays, which the dynamic bias sets.
 These changes were undone with those of the note on VOUT with no load, because with them mismatch
 sample 4 read 1.2270 V at no load at tt (limit 1.218 V), a row that had been met. The release
 recovery stays pending at its earlier figures.
+
+## With the lower catch threshold
+
+Attempt 3 of the note on VOUT with no load moved catch_ref closer to VIN, which weakened the
+catch in the release. The load-step bench was run with each step of that attempt (schematic).
+The settling figure is the largest over the four release edges. The release peak stayed at 1.335,
+1.318 and 1.371 V at tt, ss_cold and ff_hot in every run.
+
+| change | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|
+| none (XMPR 1 um by 2 um, XMRD 1 um by 1 um, XMRO 20 um by 1 um) | 2.90 us | 3.07 us | 4.69 us | build/runs/b_ls_* |
+| XMPR 4 um by 1 um | 3.64 us | | | build/runs/a1_ls_tt |
+| XMPR 4 um by 1 um, XMRD 0.5 um by 0.45 um, XMRO 50 um by 0.45 um (1:100) | 3.64 us | | 5.00 us | build/runs/a1b_ls_* |
+| XMPR 2 um by 2 um, the same mirror | 2.97 us | | 4.70 us | build/runs/a3_ls_* |
+| XMPR 2 um by 2 um, XMRO 100 um by 0.45 um (1:200) | 2.91 us | 3.03 us | | build/runs/c_ls_* |
+| XMPR 2 um by 2 um, XMRD 0.3 um by 0.45 um, XMRO 60 um by 0.45 um (1:200), not kept | 2.63 us | 2.58 us | 4.58 us | build/runs/d_ls_* |
+
+A wider mirror at the same diode did not speed the discharge, because its gate is charged by the
+catch's few nA. The narrow diode does, at a cost in matching. Its 0.135 um2 of gate spread the
+discharge ratio from 140 to 350 over six mismatch seeds at 105 C, which changes only how fast the
+release ends. With the drawn cells extracted that version gave 2.749, 2.695 and 4.522 us at tt,
+ss_cold and ff_hot (build/runs/f_loadstep_*), against 2.738, 2.895 and 4.630 us before
+(build/runs/h_loadstep). The gain seen in the schematic at tt did not carry over to the extracted
+cell, whose mirror gate also carries the wiring of the twelve XMRO units, and tt is 11 ns slower.
+That was not probed further. The row is still missed at every corner, and the attempt was not kept
+(see the note on VOUT with no load).
