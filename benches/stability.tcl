@@ -10,6 +10,7 @@
 set root [pwd]
 source [file join $root benches lib margin.tcl]
 source [file join $root benches lib ngspice.tcl]
+source [file join $root benches lib handover.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
@@ -24,33 +25,10 @@ proc deck_head {title} {
         ".options method=trap trtol=1 reltol=1e-4"
 }
 
-# switch-in and switch-out
-set search [deck_head "lovar stability: handover thresholds on a slow ramp"]
-append search {
-vin VIN 0 pwl(0 0 1u {vdd})
-vdvdd DVDD 0 pwl(0 0 1u {dvdd})
-ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
-xpins VREF DVDD EN T4 T3 T2 T1 T0 en_pulse pins
-xs VIN 0 VOUT VREF DVDD EN T4 T3 T2 T1 T0 lovar
-cl VOUT 0 100p
-iload 0 load pwl(0 30u 60u 30u 160u 300u 260u 30u)
-xload VOUT load load_sink
-.control
-save v(VIN) v(xs.xpass.large_on)
-tran 50n 270u uic
-let half = v(VIN)[length(time)-1]/2
-meas tran t_on when v(xs.xpass.large_on)=$&half rise=1 from=55u
-meas tran t_off when v(xs.xpass.large_on)=$&half fall=1 from=160u
-let i_on_ma = 0.3 + 2.7*(t_on - 60e-6)/100e-6
-let i_off_ma = 3 - 2.7*(t_off - 160e-6)/100e-6
-echo "i_on_ma = $&i_on_ma"
-echo "i_off_ma = $&i_off_ma"
-.endc
-.end
-}
-set found [ngspice::run $folder search $search {i_on_ma i_off_ma}]
-set i_on [dict get $found i_on_ma]
-set i_off [dict get $found i_off_ma]
+# switch-in and switch-out, with the enable delayed as in the copies below
+set found [handover::thresholds $folder $header $netlist $root "pwl(0 0 2u 0 2.01u {dvdd})"]
+set i_on [format %.6g [dict get $found i_on_ma]]
+set i_off [format %.6g [dict get $found i_off_ma]]
 puts "i_on_ma = $i_on"
 puts "i_off_ma = $i_off"
 
