@@ -52,3 +52,25 @@ again. The row stays missed at about 50 dB.
 
 A longer cascode that keeps the inner loop's damping would need the loop through cb studied with it,
 which was not done.
+
+## Attempt 3: the output cascode alone
+
+The cascode that carries cb's current (XMNC2) sets the output resistance, while XMNC1 only serves the
+mirror side, so the third attempt lengthened XMNC2 alone to 2 um (16 um wide, W/L 8) and left XMNC1,
+vcn and cb as they are. The ea bench gave 66.7 dB at tt and 60.6 dB at ff_hot (schematic; at ss_cold
+the schematic's transient operating point stopped with a time step too small) and 64.95 dB at ss_cold
+(extracted). The stability bench at tt (extracted) then read 64.9 deg at zero load and 9.2, 10.6 and
+5.5 deg below switch-in, above switch-out and at 20 mA, against 27.5, 29.2 and 25.7 deg. In weak
+inversion the cascode's gm follows its current and not its size, so the loss comes from the 32 um2
+of gate on fold_b, the node where cb's current enters, which adds a pole inside the cb loop. The
+attempt was not kept. Runs: signoff sim of the ea and stability benches on a scratch copy of the
+project, not kept.
+
+| attempt | change | ea_dc_gain tt, ss_cold, ff_hot | side effect | netlist |
+|---|---|---|---|---|
+| 3 | XMNC2 alone 16 um by 2 um | 66.7, 64.95, 60.6 dB | loaded margins 9.2, 10.6 and 5.5 deg at tt | schematic (tt, ff_hot), extracted (ss_cold and the margins) |
+
+The three attempts show that the gain cannot come from a longer cascode in the cb loop's path without
+breaking that loop. A gain-boosted output cascode would need its amplifier's input at fold_b, which
+sits at 0.13 to 0.4 V, below the threshold of an NMOS input, so it was not tried.
+
