@@ -55,18 +55,12 @@ in doc/lovar_ea.png and doc/lovar_pass.png, made by layout/snapshot.py with `mak
 
 ## Results
 
-The figures come from one run of the CI on a clean clone of commit 8c2aae9 (`.ci/run`, which runs
-`make test`, on 2026-12-25), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot (3.3 V, 105 C),
-with lovar_ea and lovar_pass simulated from their extracted netlists (capacitance only) and the other
-cells from their schematics. That commit had threshold units of 0.27 uA in lovar_pass, which let the
-comparator glitch at switch-out at ss_cold, so its sign-off of signoff/lovar.toml ended SIGNOFF FAIL on
-that row; the head has the units back at 0.4 uA. The rows that depend on the thresholds were run
-again on the head, extracted: switch-in and switch-out, the hysteresis ratio, the load steps, the
-handover time, the phase margins, the ringing and the model (runs build/runs/d_handover, h_loadstep,
-h_stability, h_ringing and h_model). The trim bench over its 30 samples and the accuracy bench at the
-three corners were run again on the head too (h_trim, h_accuracy) and gave the CI run's figures to the
-last digit shown. The accuracy over mismatch, PSRR, start-up, dropout, bias and pass-device rows are
-from the CI run and were not run again on the head. Rows
+The figures come from one run of the CI on a clean clone of commit 351dc58 (`.ci/run`, which runs
+`make test`, on 2026-12-25, 45 minutes on 8 cores), at tt (2.5 V, 27 C), ss_cold (1.8 V, -40 C) and
+ff_hot (3.3 V, 105 C), with lovar_ea and lovar_pass simulated from their extracted netlists
+(capacitance only) and the other cells from their schematics. The sign-off of signoff/lovar.toml
+ended SIGNOFF OPEN, every miss on the pending list, with the three planted faults caught;
+signoff/lovar_ea.toml ended OPEN on its DC gain and signoff/lovar_pass.toml PASS. Rows
 marked missed are listed in signoff/pending with their figures.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |

@@ -7,11 +7,10 @@ into a small PMOS (MP1, 320 um) for light loads and an array of the same unit fi
 which a load-current comparator with hysteresis switches in above about 1.9 mA and parks below about
 1.2 mA.
 
-The figures below come from one run of the project's CI on a clean clone of commit 8c2aae9 (`.ci/run`,
+The figures below come from one run of the project's CI on a clean clone of commit 351dc58 (`.ci/run`,
 which runs `make test`, on 2026-12-25), at tt (VIN 2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot
 (3.3 V, 105 C), with lovar_ea and lovar_pass simulated from their extracted layouts (capacitance only)
-and the other cells from their schematics. The rows that depend on the handover thresholds come from
-runs of the present design after that run, as the README says. Rows marked missed do not meet the
+and the other cells from their schematics. Rows marked missed do not meet the
 LOVAR specification yet and are listed with their figures in signoff/pending.
 
 ## Pins
