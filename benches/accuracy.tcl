@@ -9,7 +9,6 @@
 set root [pwd]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib trim_reading.tcl]
-source [file join $root benches lib settled.tcl]
 source [file join $root tester lovar_trim.tcl]
 
 set folder $env(SIGNOFF_DIR)

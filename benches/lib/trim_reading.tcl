@@ -5,6 +5,8 @@
 # Where ngspice finds no first time point from that state, the code is read from a start-up of its
 # own instead. Decks differ only in the code, so one sample keeps its mismatch in every reading.
 
+source [file join [file dirname [info script]] settled.tcl]
+
 proc trim_reading {folder header netlist root code} {
     set state [file join $folder reading_state.txt]
     if {[file exists $state]} {
@@ -66,14 +68,10 @@ echo \"drift_mv = \$&drift_mv\"
     # the bench's sources are left out, so that the trim pins take the new code.
     if {$state eq "" && $keep} {
         set raw [file join $folder reading_state.raw]
-        set lines {}
-        foreach line [split [ngspice::nodesets $raw] \n] {
-            if {[regexp {^\.nodeset v\((xpins\.[^)]*|vin|dvdd|en_high)\)=} $line]} continue
-            lappend lines [string map {.nodeset .ic} $line]
-        }
+        set conditions [settled::conditions $raw {^(xpins\..*|vin|dvdd|en_high)$}]
         file delete $raw
         set handle [open [file join $folder reading_state.txt] w]
-        puts $handle [join $lines \n]
+        puts $handle $conditions
         close $handle
     }
 
