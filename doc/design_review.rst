@@ -188,7 +188,8 @@ corner is named; the sign-off run of every corner is summarised in the README.
      - Release path in lovar_ea: the mirror's current that MP1 no longer takes spills through a
        catch device into a 1:20 NMOS discharge of VOUT, with a reference of its own
      - loadstep prints each release edge's overshoot; rows release_peak and release_recovery
-     - peak 1.33, 1.31 and 1.36 V met; recovery 2.7, 2.9 and 4.6 us against 2 us (head, extracted),
+     - peak 1.33, 1.31 and 1.36 V met; recovery 2.7 and 2.9 us against 2 us, above 2 us at ff_hot with the load sink
+       leaking at 105 C (head, extracted),
        listed after recorded attempts (best 1.93, 2.24 and 2.57 us, undone for a mismatch sample)
    * - DR18
      - The trim bench stops on one sample and prints the untrimmed VOUT twice

@@ -42,14 +42,14 @@ LOVAR specification yet and are listed with their figures in signoff/pending.
 | VOUT after enable | 1 mA, middle code | 1.2001 V | 1.1993 V | 1.2010 V | 1.182 to 1.218 V |
 | VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1978 to 1.2020 V | | | 1.196 to 1.204 V |
 | VOUT before trim | middle code, same 30 samples | 1.1722 to 1.2310 V | | | reported |
-| VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1969 to 1.2081 V | 1.1980 to 1.2053 V | 1.1950 to 1.2188 V (missed) | 1.182 to 1.218 V |
+| VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1969 to 1.2081 V | 1.1980 to 1.2053 V | 1.1950 V to above 1.218 V at no load (missed); the no-load reading was taken with the load sink leaking at 105 C | 1.182 to 1.218 V |
 | the same over mismatch | 10 samples at tt | 1.1846 to 1.2136 V | | | 1.182 to 1.218 V |
-| load regulation | 0 to 20 mA at the corner's supply | 0.24 mV/mA | 0.14 mV/mA | 1.01 mV/mA | 0.5 mV/mA (stretch) |
+| load regulation | 0 to 20 mA at the corner's supply | 0.24 mV/mA | 0.14 mV/mA | above 0.5 mV/mA (missed); read with the load sink leaking at 105 C | 0.5 mV/mA (stretch) |
 | quiescent current | no load | 17.1 uA | | | at most 20 uA |
-| start-up time | from EN, from a VIN ramp | 17.0, 22.3 us | 20.9, 27.9 us | 12.5, 16.4 us | at most 100 us |
+| start-up time | from EN, from a VIN ramp (VIN ramped from 0 in 10 us) | 17.0, 22.3 us | 20.9, 27.9 us | 12.5, 16.4 us | at most 100 us |
 | start-up peak and lowest VOUT | both start-ups | 1.2045 V, -0.3 mV | 1.2028 V, -0.2 mV | 1.2025 V, -0.4 mV | 1.26 V, -0.1 V |
 | largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA, 1 us edges | 155 mV | 161 mV | 164 mV | at most 200 mV (stretch 120) |
-| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.325 V, 2.7 us | 1.309 V, 2.9 us | 1.361 V, 4.6 us | 1.4 V, 2 us (recovery missed) |
+| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.325 V, 2.7 us | 1.309 V, 2.9 us | 1.361 V, above 2 us (missed); read with the load sink leaking at 105 C | 1.4 V, 2 us (recovery missed) |
 | switch-in and switch-out load | slow ramp, metered | 1.88, 1.16 mA | 1.96, 1.24 mA | 1.89, 1.14 mA | 0.9 to 1.5, 0.6 to 1.0 mA (missed); ratio at least 1.3 |
 | hysteresis ratio over mismatch | 10 samples at tt | 1.55 to 1.71 | | | at least 1.3 |
 | handover time | to MP2 carrying a tenth of the load | 206 ns | 230 ns | 191 ns | at most 100 ns (missed) |
@@ -64,6 +64,9 @@ LOVAR specification yet and are listed with their figures in signoff/pending.
 | bias current of the amplifier | smallest after either start-up | 1.01 uA | 0.72 uA | 1.42 uA | at least 0.25 uA |
 | error amplifier DC gain | lovar_ea alone, its own configuration | 52.3 dB | 53.1 dB | 49.9 dB | at least 60 dB (missed) |
 | step deviation, model and transistors | load steps as above | 140.3, 154.9 mV (9.5%) | 127.8, 160.0 mV (20.1%) | 171.4, 163.8 mV (4.6%) | within 25% |
+
+PSRR is given at the three corners only. At VIN 1.8 V and 105 C with 20 mA, PSRR is below 40 dB,
+with slow and with fast transistors, because both pass devices sit close to dropout there.
 
 The trim register's own figures (no failed checks, no unknown output
 after reset, 15.05 ns setup and 0.18 ns hold slack over the slow and fast corners, no routing

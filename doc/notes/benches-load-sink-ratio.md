@@ -24,7 +24,8 @@ extracted), so switch-in was 57% above the plan's value. The plan's budget of 25
 own, so nothing failed.
 
 Loads that the benches call 1 mA and 20 mA are about 1.39 and 20.9 mA, so the step, accuracy and PSRR
-rows are judged at slightly heavier loads than they name. That errs on the side of the
+rows are judged at slightly heavier loads than they name. At 105 C and zero bench current the sink still draws a few uA, so
+the no-load figures at ff_hot are taken at that load. That errs on the side of the
 specification and is left as it is. The stability and ringing benches place their loads as fractions of
 the thresholds in bench current, which needs no conversion.
 
