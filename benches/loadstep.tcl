@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# Load-step bench: 0-1-0, 1-20-1 and 0-20-0 mA with 1 us edges, each held 31 us. Every edge gives
-# its deviation from the level just before it, every release its peak and recovery, and the 0 to
-# 20 mA edge the handover time. Figures are read in Tcl from one trace of the run.
+# Load-step bench: 0-1-0, 1-20-1 and 0-20-0 mA with 1 us edges, each held 31 us, then 0 to 20 and 1
+# to 20 mA edges from loads held since start-up. Every edge gives its deviation from the level just
+# before it, every release its peak and recovery, and the 0 to 20 mA edge of the sequence the
+# handover time. Figures are read in Tcl from the traces of the runs.
 
 set root [pwd]
 source [file join $root benches lib ngspice.tcl]
@@ -9,18 +10,10 @@ source [file join $root benches lib release.tcl]
 source [file join $root model deviation.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set deck [ngspice::head "lovar load steps with 1 us edges" \
-    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root \
-    ".param code=16" \
-    ".options method=trap trtol=1 reltol=1e-4"]
-append deck {
-vin VIN 0 pwl(0 0 1u {vdd})
-vdvdd DVDD 0 pwl(0 0 1u {dvdd})
-ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
-xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
-xdut VIN 0 VOUT VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lovar
-cl VOUT 0 100p
-vload_meter VOUT load_in 0
+
+set deck [ngspice::load_step_deck "lovar load steps with 1 us edges" \
+    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
+append deck {vload_meter VOUT load_in 0
 xload load_in load_control load_sink
 
 * copies of MP2 and of the ea's output cascode on their terminal voltages: they read both
@@ -57,7 +50,7 @@ wrdata loadstep_trace.txt v(VOUT) v(VIN) v(xdut.xpass.large_on) i(vload_meter) i
 .end
 }
 file delete [file join $folder loadstep_trace.txt]
-ngspice::run $folder loadstep $deck {}
+ngspice::run_or_gear $folder loadstep $deck
 set trace [trace::load [file join $folder loadstep_trace.txt] 8]
 lassign {1 2 3 4 5 6 7 8} vout vin large_on load mp2 branch sense_small sense_large
 
@@ -69,6 +62,32 @@ set values [lmap row $trace {lindex $row $vout}]
 set deviations [deviation::per_edge [list $times $values] $edges]
 foreach name $names deviation $deviations {
     puts "dev_${name}_mv = [format %.3f $deviation]"
+}
+
+# 0 to 20 and 1 to 20 mA edges from a load held since start-up, each in a run of its own, because
+# the boost filter still holds charge from the loads of the sequence above
+foreach name {0to20_settled 1to20_settled} current {0 0.1m} {
+    set run [ngspice::load_step_deck "lovar load step from a settled load" \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
+    append run "xload VOUT load_control load_sink
+iload 0 load_control pwl(0 $current 60u $current 61u 2m 91u 2m)
+
+.control
+save v(VOUT)
+tran 20n 91u 0 200n uic
+set wr_singlescale
+set wr_vecnames=false
+wrdata ${name}_trace.txt v(VOUT)
+.endc
+.end
+"
+    file delete [file join $folder ${name}_trace.txt]
+    ngspice::run_or_gear $folder $name $run
+    set settled [trace::load [file join $folder ${name}_trace.txt] 1]
+    set deviation [deviation::per_edge [list [lmap row $settled {lindex $row 0}] [lmap row $settled {lindex $row 1}]] \
+        60e-6 0.1e-6 30.9e-6]
+    puts "dev_${name}_mv = [format %.3f $deviation]"
+    lappend deviations $deviation
 }
 puts "dev_max_mv = [format %.3f [tcl::mathfunc::max {*}$deviations]]"
 

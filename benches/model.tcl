@@ -102,17 +102,8 @@ set points {}
 foreach {t value} $sequence {
     append points " ${t}u [expr {$value / 10.0}]m"
 }
-set deck [ngspice::head "lovar model bench: load steps on transistors" $header $netlist $root \
-    ".param code=16" \
-    ".options method=trap trtol=1 reltol=1e-4"]
-append deck "
-vin VIN 0 pwl(0 0 1u {vdd})
-vdvdd DVDD 0 pwl(0 0 1u {dvdd})
-ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
-xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
-xdut VIN 0 VOUT VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lovar
-cl VOUT 0 100p
-xload VOUT load_control load_sink
+set deck [ngspice::load_step_deck "lovar model bench: load steps on transistors" $header $netlist $root]
+append deck "xload VOUT load_control load_sink
 iload 0 load_control pwl($points)
 .control
 save v(VOUT)
@@ -122,7 +113,7 @@ wrdata transistor_vout.txt v(VOUT)
 .endc
 .end
 "
-ngspice::run $folder transistors $deck {}
+ngspice::run_or_gear $folder transistors $deck
 set transistor_trace [deviation::read_trace [file join $folder transistor_vout.txt]]
 set simulated [clock milliseconds]
 

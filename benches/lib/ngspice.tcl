@@ -26,6 +26,20 @@ proc ngspice::head {title header netlist root args} {
     join [concat $lines $args] \n
 }
 
+# Head of a load-step deck: the regulator at the middle code, VIN and DVDD ramped in 1 us, EN raised at
+# 2 us, and the load's 100 pF; the caller adds the load sink and the control lines
+proc ngspice::load_step_deck {title header netlist root} {
+    set deck [head $title $header $netlist $root ".param code=16" ".options method=trap trtol=1 reltol=1e-4"]
+    append deck {
+vin VIN 0 pwl(0 0 1u {vdd})
+vdvdd DVDD 0 pwl(0 0 1u {dvdd})
+ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
+xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
+xdut VIN 0 VOUT VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lovar
+cl VOUT 0 100p
+}
+}
+
 # Writes NAME.sp in FOLDER, runs it, and returns the printed figures. Any ngspice error, and any
 # name of EXPECTED that was not printed as a number, stops the bench.
 proc ngspice::run {folder name text expected} {
@@ -61,6 +75,27 @@ proc ngspice::run {folder name text expected} {
         }
     }
     return $figures
+}
+
+# A load-step run that stops with a time step too small is run again with gear integration, and
+# gear_NAME = 1 is printed. The stop comes from the trapezoidal rule's step control and moves with any
+# change of the netlist; on the extracted cells at tt both methods give every edge's deviation of the
+# load-step bench within 0.3 mV.
+proc ngspice::run_or_gear {folder name deck} {
+    if {![catch {run $folder $name $deck {}} message]} {
+        puts "gear_$name = 0"
+        return
+    }
+    set handle [open [file join $folder $name.log]]
+    set log [read $handle]
+    close $handle
+    if {![regexp -nocase {timestep too small} $log]} {
+        error $message
+    }
+    file rename -force [file join $folder $name.log] [file join $folder ${name}_trapezoidal.log]
+    regsub {method=trap} $deck {method=gear} deck
+    run $folder $name $deck {}
+    puts "gear_$name = 1"
 }
 
 # .nodeset lines from the last point of an ascii raw file; only plain nodes, not the models' own
