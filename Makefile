@@ -1,6 +1,6 @@
 # LOVAR build and checks
 
-CELLS := lovar_bias lovar_ea lovar_dynamic_bias lovar_pass lovar_divider
+CELLS := lovar_bias lovar_ea lovar_dynamic_bias lovar_pass lovar_divider lovar_slew_assist
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics check-schematics layout sim test test-units breakup crossings pictures signoff logic flow clean
+.PHONY: all netlists schematics check-schematics layout sim test test-steps test-units breakup crossings pictures signoff logic flow clean
 
 all: netlists
 
@@ -52,10 +52,14 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@"; tail -20 build/layout/$*.log; exit 1; }
 
-# whole regulator at one corner, with start-up and load-step plots
+# whole regulator at one corner, with start-up and load-step plots; signoff sim exits 1 when a
+# row it prints is missed, so only a run that left no trace stops the plots
 sim: netlists
 	tclsh benches/study/run.tcl benches/startup.sp $(CORNER) build/sim/$(CORNER)/startup 'wrdata=v(VOUT_EN),v(VOUT_RAMP)'
-	signoff sim signoff/lovar.toml loadstep --corner $(CORNER) --samples 0 -j 1 --schematic --out build/sim/$(CORNER)/loadstep_run
+	@status=0; signoff sim signoff/lovar.toml loadstep --corner $(CORNER) --samples 0 -j 1 --schematic \
+	  --out build/sim/$(CORNER)/loadstep_run || status=$$?; \
+	test -s build/sim/$(CORNER)/loadstep_run/spec/loadstep/$(CORNER)/loadstep_trace.txt || \
+	  { echo "the load-step run left no trace (signoff sim exit $$status)"; exit 1; }
 	@mkdir -p build/sim/$(CORNER)/loadstep
 	cp build/sim/$(CORNER)/loadstep_run/spec/loadstep/$(CORNER)/loadstep_trace.txt build/sim/$(CORNER)/loadstep/waves.txt
 	tclsh doc/plots.tcl build/sim/$(CORNER) doc
@@ -81,7 +85,15 @@ signoff: netlists
 test-units: netlists layout
 	tclsh tests/all.tcl
 
-test: netlists check-schematics layout rules test-units
+# every step of CI; the total CPU time of all its processes is printed at the end, because CI must fit
+# 120 CPU-minutes on a machine of two cores
+test:
+	@mkdir -p build; bash -c '$(MAKE) --no-print-directory test-steps; status=$$?; times > build/cpu_time.txt; \
+	tail -n 1 build/cpu_time.txt | sed -E "s/([0-9]+)m([0-9.]+)s/\1 \2/g" | \
+	awk "{printf \"CPU time of make test: %.1f minutes (user %.0f s, system %.0f s)\n\", (\$$1*60+\$$2+\$$3*60+\$$4)/60, \$$1*60+\$$2, \$$3*60+\$$4}"; \
+	exit $$status'
+
+test-steps: netlists check-schematics layout rules test-units
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -11,4 +11,6 @@ xpass VIN VSS VOUT gate_small gate_large sense_small_drain sense_large_drain sen
 + lovar_pass
 xdivider VIN VSS DVDD VOUT fb_div TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + lovar_divider
+xassist VIN VSS VOUT gate_small boost
++ lovar_slew_assist
 .ends lovar_probed

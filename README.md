@@ -9,7 +9,7 @@ below about 1.2 mA. The boundary comes from the breakup criterion (doc/breakup.m
 pass device deviates most per mA of step below 1 mA.
 
 The whole regulator is on transistors and runs at tt, ss_cold and ff_hot. lovar_ea and lovar_pass are
-drawn in Magic and simulated from their extracted netlists; the other three cells are simulated from
+drawn in Magic and simulated from their extracted netlists; the other four cells are simulated from
 their schematics. The production trim is set by a tester procedure in Tcl (tester/lovar_trim.tcl) and
 held by a trim register in SystemVerilog (rtl/lovar_trim.sv), which goes through the kit's stock
 OpenROAD flow. A real-number model (model/lovar_model.sv) takes its parameters from block simulations
@@ -34,9 +34,12 @@ every one of them with its figure.
                                       │    └───────────┤   lovar_dynamic_bias     │      │
                                       │ feedback       │ sense cascodes, mirrors  │      │
  DVDD, TRIM[4:0]        ┌─────────────┴──┐             └──────────────────────────┘      │
- ──────────────────────►│ lovar_divider  │◄──────────────────────────────────────────────┘
-                        │ rppd, 32 taps  │
-                        └────────────────┘
+ ──────────────────────►│ lovar_divider  │◄──────────────────────────────────────────────┤
+                        │ rppd, 32 taps  │             ┌──────────────────────────┐      │
+                        └────────────────┘  gate_small │    lovar_slew_assist     │◄─────┘
+                                          ◄────────────┤ kick from VOUT, dead band│
+                                             boost ───►│ from the EA's master     │
+                                                       └──────────────────────────┘
 ```
 
 | cell | contents |
@@ -46,6 +49,7 @@ every one of them with its figure.
 | lovar_dynamic_bias | cascodes of the two sense drains to VOUT's level, referenced from a fixed bias current; MP1's share mirrored through a 16 kHz filter and a limiter into the EA's boost, both shares summed into the comparator's sense |
 | lovar_pass | MP1, MP2 and their 1/200 sense fingers in one array of the unit finger, replica shifter with a 30 kOhm gate resistor and a 16 uA turn-off pull-up, current comparator with 3:2 hysteresis, park switch |
 | lovar_divider | rppd string with 32 taps, 4 by 8 tap tree, five DVDD to VIN latches, cap_cmim feedforward |
+| lovar_slew_assist | 0.25 pF from VOUT into a kick node biased by a diode, whose copy pulls gate_small towards VIN through a PMOS mirror once it carries four times its idle current, so MP1 and MP2's drive fall back when VOUT rises fast; no current reaches gate_small while VOUT is steady |
 
 Each cell is a hand-written SPICE subcircuit under xschem/source, from which xschem/schematic.tcl
 types out the xschem schematic and symbol (committed, with the size reason of each device beside it);
@@ -74,7 +78,7 @@ marked missed are listed in signoff/pending with their figures.
 | quiescent current | no load | 17.1 uA | | | at most 20 uA |
 | start-up time | from EN, from a VIN ramp (VIN ramped from 0 in 10 us) | 17.0, 22.3 us | 20.9, 27.9 us | 12.5, 16.4 us | at most 100 us |
 | start-up peak and lowest VOUT | both start-ups | 1.2045 V, -0.3 mV | 1.2028 V, -0.2 mV | 1.2025 V, -0.4 mV | 1.26 V, -0.1 V |
-| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA, 1 us edges | 155 mV | 161 mV | 164 mV | at most 200 mV (stretch 120) |
+| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA in sequence, and 0-20, 1-20 mA from loads held since start-up, 1 us edges | 155 mV | 161 mV | 164 mV | at most 200 mV (stretch 120) |
 | VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.325 V, 2.7 us | 1.309 V, 2.9 us | 1.361 V, above 2 us (missed); read with the load sink leaking at 105 C | 1.4 V, 2 us (recovery missed) |
 | switch-in and switch-out load | slow ramp, metered | 1.88, 1.16 mA | 1.96, 1.24 mA | 1.89, 1.14 mA | 0.9 to 1.5, 0.6 to 1.0 mA (missed); ratio at least 1.3 |
 | hysteresis ratio over mismatch | 10 samples at tt | 1.55 to 1.71 | | | at least 1.3 |
@@ -113,8 +117,10 @@ make test    # everything CI runs: netlists, layouts, rule checks, tests, signof
 The command benches read their figures in Tcl (benches/lib), and `make test` runs known-answer tests of
 those measurements before any sign-off: loop gain and margins (tests/margin.test), damping
 (tests/damping.test), ripple (tests/ripple.test), release peak, recovery and crossings
-(tests/loadstep.test), the model's step deviation (tests/model.test), the tester procedure
-(tests/tester.test) and the project's own rule checks (tests/rules.test), 115 cases in all.
+(tests/loadstep.test), the state carried from a start-up into a later run (tests/settled.test), the
+model's step deviation (tests/model.test), the tester procedure (tests/tester.test) and the project's
+own rule checks (tests/rules.test), 125 cases in all. Its last line gives the CPU time of all its
+processes.
 
 `make logic` runs the trim register's Icarus benches and `make flow` the OpenROAD flow, each alone.
 The tester procedure runs as `tclsh tester/lovar_trim.tcl estimate|choose DATALOG` on a tester's
@@ -123,7 +129,8 @@ datalog, and the trim bench (benches/trim.tcl) runs the same procedure on the si
 `make breakup` reruns the breakup study and rewrites doc/breakup.md and doc/breakup.png. `make crossings`
 runs the corner crossings outside CI and rewrites doc/crossings.md, and `make pictures` redraws the layout
 PNGs. `make sim
-CORNER=ss_cold` runs the same decks at another corner. .ci/run installs the Debian packages and calls
+CORNER=ss_cold` runs the same decks at another corner; it prints the load-step rows of that corner, and
+a missed row does not stop its plots. .ci/run installs the Debian packages and calls `make sim` and
 `make test`.
 
 ## Switch-in and switch-out

@@ -48,7 +48,7 @@ LOVAR specification yet and are listed with their figures in signoff/pending.
 | quiescent current | no load | 17.1 uA | | | at most 20 uA |
 | start-up time | from EN, from a VIN ramp (VIN ramped from 0 in 10 us) | 17.0, 22.3 us | 20.9, 27.9 us | 12.5, 16.4 us | at most 100 us |
 | start-up peak and lowest VOUT | both start-ups | 1.2045 V, -0.3 mV | 1.2028 V, -0.2 mV | 1.2025 V, -0.4 mV | 1.26 V, -0.1 V |
-| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA, 1 us edges | 155 mV | 161 mV | 164 mV | at most 200 mV (stretch 120) |
+| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA in sequence, and 0-20, 1-20 mA from loads held since start-up, 1 us edges | 155 mV | 161 mV | 164 mV | at most 200 mV (stretch 120) |
 | VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.325 V, 2.7 us | 1.309 V, 2.9 us | 1.361 V, above 2 us (missed); read with the load sink leaking at 105 C | 1.4 V, 2 us (recovery missed) |
 | switch-in and switch-out load | slow ramp, metered | 1.88, 1.16 mA | 1.96, 1.24 mA | 1.89, 1.14 mA | 0.9 to 1.5, 0.6 to 1.0 mA (missed); ratio at least 1.3 |
 | hysteresis ratio over mismatch | 10 samples at tt | 1.55 to 1.71 | | | at least 1.3 |
@@ -85,6 +85,11 @@ current as the load grows. Below switch-out the large gate is parked at VIN agai
 summed over both devices at one scale, so the thresholds do not move at the change of state. The error
 amplifier is a folded cascode whose compensation capacitor (2 pF) feeds the source of its output
 cascode, and the dynamic bias scales the folded branches with MP1's sensed current.
+
+The amplifier raises the small gate only with its idle branch current. When VOUT rises fast, as it does
+when MP2 comes in during a fast load edge from a light load, a slew assist pulls the small gate towards
+VIN, so MP1's current and with it MP2's drive fall back within nanoseconds. While
+VOUT is steady the assist's dead band keeps its current off the small gate.
 
 ## Production trim
 

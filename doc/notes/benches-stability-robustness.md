@@ -24,3 +24,16 @@ vntol 1e-5) with a shunt of 1 TOhm all failed; the looser tolerances with a 100 
 iterations converged at 1.20121 V. That setting is now tried last, after the three of before, so the
 figures of copies that converged before do not change. With it the fault's stability run at ss_cold
 gave 18.14 deg at zero load (a patched copy of the project, run f_ss2, extracted cells).
+
+## Nodesets taken before the boost filter settled
+
+With the slew assist added, the zero-load copy at ss_cold again found no operating point under any of
+the four settings, and a setting with the relative tolerance loosened as well found it once and missed
+it on the next netlist. The cause was in the nodesets, not the solver. At zero load MP1's sensed
+current is a few nA, so the boost filter of lovar_dynamic_bias charges through a very high impedance:
+its node stood at 0.305 V at 100 us, where the nodesets were taken, against 0.563 V at the operating
+point. A copy settled alone to 200 us stood at 0.5105 V, and from its nodesets all four settings found
+the operating point within 5 s (scratch decks from a signoff sim run of the stability bench at ss_cold,
+extracted cells). The settling transient now runs to 200 us. The first setting then finds every copy
+at tt, ss_cold and ff_hot, each stability run took 670 to 730 s against 770 to 1020 s before, and the
+margins moved by less than 1 deg.
