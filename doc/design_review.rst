@@ -297,14 +297,16 @@ It did not run the stability bench, the other load edges or the assist's own mis
      - The diode is fed from a quarter of the master unit and the dead band is one unit, a ratio of
        four at every corner
      - startup, iq, accuracy and psrr at every corner
-     - VOUT after enable 1.2001, 1.1993 and 1.2009 V; no static current reaches gate_small
+     - VOUT after enable 1.2001, 1.1993 and 1.2009 V, as before the assist (CI run of 06617c9,
+       extracted)
    * - DR37
      - With a true dead band the 0 to 20 mA edge from no load keeps only 9 to 12 mV to the 200 mV
        limit at ss_cold and at ss, 3.3 V, -40 C (reviewer's decks)
      - moderate
      - Not changed further; a stronger kick gave 11 mV more at ss_cold in a scratch deck
      - loadstep at every corner; the corner crossings
-     - margin as in the README's step row
+     - 163, 177 and 167 mV at tt, ss_cold and ff_hot (CI run of 06617c9, extracted); 137 to 190 mV
+       at the crossings (schematic)
    * - DR38
      - ss_cold, 100 ns edges: peaks of 1.382 V on 0 to 20 mA and 1.640 V on 20 to 0 mA against the
        plan's 1.32 V, because the assist gives 12 to 17 uA, not the plan's 0.28 mA, and MP2 turns off
@@ -318,7 +320,7 @@ It did not run the stability bench, the other load edges or the assist's own mis
      - minor
      - The branch from VOUT was removed with DR36
      - iq row
-     - 17.57 uA at tt
+     - 17.6 uA at tt against 17.1 uA before (CI run of 06617c9)
    * - DR40
      - The assist's devices sit in xdynamic, which is instantiated before xpass and xdivider, so the
        fixed-seed mismatch draws of those two cells change
@@ -327,4 +329,5 @@ It did not run the stability bench, the other load edges or the assist's own mis
        cells keep their draws; inside lovar_dynamic_bias the new draws put accuracy sample 4 at
        1.18146 V against 1.182 V
      - trim (30 samples), accuracy and handover mismatch rows
-     - see the README
+     - lowest accuracy sample 1.1847 V, trimmed 1.1978 to 1.2020 V, ratio 1.55 to 1.71 (CI run of
+       06617c9)

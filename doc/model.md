@@ -128,15 +128,14 @@ largest deviation, and must be at most 25% at every corner.
 
 | corner | model (mV) | transistors (mV) | step_error_pct | limit |
 |---|---|---|---|---|
-| tt, 2.5 V, 27 C | 140.3 | 154.9 | 9.5 | met |
-| ss_cold, 1.8 V, -40 C | 127.8 | 160.0 | 20.1 | met |
-| ff_hot, 3.3 V, 105 C | 171.4 | 163.8 | 4.6 | met |
+| tt, 2.5 V, 27 C | 140.3 | 157.7 | 11.0 | met |
+| ss_cold, 1.8 V, -40 C | 127.8 | 152.1 | 16.0 | met |
+| ff_hot, 3.3 V, 105 C | 171.4 | 166.2 | 3.1 | met |
 
-These figures come from the clean-clone CI run of commit 351dc58 on 2026-12-25 (extracted lovar_ea
-and lovar_pass), and a run of the model bench on the same design before it (build/runs/h_model) gave
-the same. The transistors' deviation at ss_cold is 160.0 mV against 147.4 mV in the
-run before the lovar_pass changes of this round, and the model's 127.8 mV against 124.2 mV; the
-growth was not probed. The largest deviation of the transistors is the dip on the 0 to 20 mA edge at tt and ss_cold
+These figures come from the clean-clone CI run of commit 06617c9 on 2026-12-26 (extracted lovar_ea
+and lovar_pass, the other cells from their schematics). The model has no slew assist: the assist of
+lovar_slew_assist is idle in the block simulations, which hold VOUT, and the model bench's stimulus is
+the load-step bench's sequence alone, not its edges from loads held since start-up. The largest deviation of the transistors is the dip on the 0 to 20 mA edge at tt and ss_cold
 (doc/model_step.png shows tt, plotted by `tclsh model/plot.tcl RUN_FOLDER doc/model_step.png` from the
 bench's run folder, before the last mirror change) and the rise after the 20 to 0 mA release at ff_hot.
 

@@ -55,3 +55,24 @@ A gate_small wire load of 20 fF to VSS cost 2.2 dB of PSRR at no load at tt (56.
 of 5 fF assumes that XMK3 is placed at MP1's gate when the macro is drawn.
 
 ## Results
+
+Load-step bench, extracted lovar_ea and lovar_pass, the other cells from their schematics, from the
+clean-clone CI run of commit 06617c9:
+
+| edge | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 to 20 mA from no load held since start-up | 163.0 mV | 177.2 mV | 166.9 mV |
+| 1 to 20 mA from 1 mA held since start-up | 63.5 mV | 64.9 mV | 78.5 mV |
+| 0 to 20 mA of the sequence | 157.6 mV | 152.4 mV | 166.1 mV |
+| release peak, recovery | 1.327 V, 2.78 us | 1.311 V, 2.95 us | 1.363 V, 4.63 us |
+
+The corner crossings (schematics, doc/crossings.md) read 137 to 181 mV for the edge from no load,
+including 137 mV at ss, VIN 3.3 V, -40 C. The same run kept every row that was met before: the
+zero-load margin is 64.0, 71.7 and 81.5 deg, PSRR at no load 58.4 dB at tt, Iq 17.6 uA, and the
+lowest accuracy sample over mismatch 1.1847 V.
+
+The deviation from no load is now set by the dip that follows the assist, when MP2 still lags on its
+gate resistor and MP1 has been cut back: 1.0175 V at ss_cold after a peak of 1.342 V (a run of the
+bench before the wire load was cut to 5 fF). A stronger kick (a 26 kOhm resistor and an 8 um copy
+pair) brought ss_cold to 172 mV in a scratch deck and was not taken. The release recovery grew by
+0.04 to 0.05 us and stays on the pending list.
