@@ -71,10 +71,10 @@ ven en_pulse 0 dc {dvdd} pwl(0 0 2u 0 2.01u {dvdd})
     return $text
 }
 
-# settle every copy, keep the last point. At zero load MP1's sensed current is a few nA, so the boost
-# filter's node is still 0.26 V short of its operating point at 100 us at ss_cold, and nodesets taken
-# there found no operating point; at 200 us they are about 0.05 V short and the first setting below finds
-# every copy at the three corners.
+# settle every copy, keep the last point. At zero load MP1's sensed current is a few nA, so at ss_cold
+# the boost filter's node is still 0.26 V short of its operating point at 100 us, and nodesets taken
+# there found no operating point; at 200 us it is about 0.05 V short, and the first setting below
+# finds every copy at the three corners.
 set settle [deck_head "lovar stability: settled copies"]
 append settle [copies [dict keys $loads]]
 append settle {
