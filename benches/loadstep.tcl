@@ -1,15 +1,61 @@
 #!/usr/bin/env tclsh
-# Load-step bench: 0-1-0, 1-20-1 and 0-20-0 mA with 1 us edges, each held 31 us, then 0 to 20 and 1
-# to 20 mA edges from loads held since start-up. Every edge gives its deviation from the level just
-# before it, every release its peak and recovery, and the 0 to 20 mA edge of the sequence the
+# Load-step bench: 0-1-0, 1-20-1 and 0-20-0 mA with 1 us edges, each held 31 us, on the compliant
+# sink, then 0 to 20 and 1 to 20 mA edges of an ideal current sink from loads held since start-up,
+# and the 0 to 20 mA edge again at VIN 3.3 V. Every edge gives its deviation from the level
+# just before it, every release its peak and recovery, and the 0 to 20 mA edge of the sequence the
 # handover time. Figures are read in Tcl from the traces of the runs.
 
 set root [pwd]
 source [file join $root benches lib ngspice.tcl]
 source [file join $root benches lib release.tcl]
+source [file join $root benches lib settled.tcl]
 source [file join $root model deviation.tcl]
 
 set folder $env(SIGNOFF_DIR)
+
+# Largest deviation on a 1 us edge from CURRENT to 20 mA of an ideal sink, at VIN SUPPLY (a value or
+# {vdd}). The load is held from 20 us after start-up, and the state at 500 us is carried as initial
+# conditions into the run of the edge, whose time step is at most 2 ns: the pass gates can ring at
+# 10 MHz, and a 10 ns step read half the deviation of a 2 ns one at ss, 3.3 V and -40 C.
+proc settled_edge {name current supply} {
+    global env folder root
+    set head [ngspice::load_step_deck "lovar load step from a settled load" \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
+    set head [string map [list "pwl(0 0 1u {vdd})" "pwl(0 0 1u $supply)"] $head]
+    set settle $head
+    append settle "isink VOUT 0 pwl(0 0 20u 0 21u $current)
+
+.control
+set filetype=ascii
+tran 100n 500u 499.9u 500n uic
+write ${name}_settled.raw
+.endc
+.end
+"
+    ngspice::run_or_gear $folder ${name}_settle $settle
+    set raw [file join $folder ${name}_settled.raw]
+    set state [settled::conditions $raw {^(vin|dvdd|en_pulse|xpins\..*)$}]
+    file delete $raw
+    set step [string map [list "pwl(0 0 1u $supply)" $supply "pwl(0 0 1u {dvdd})" {{dvdd}} \
+        "pwl(0 0 2u 0 2.01u {dvdd})" {{dvdd}}] $head]
+    append step "isink VOUT 0 pwl(0 $current 2u $current 3u 20m 22u 20m)
+$state
+
+.control
+save v(VOUT)
+tran 2n 22u 0 2n
+set wr_singlescale
+set wr_vecnames=false
+wrdata ${name}_trace.txt v(VOUT)
+.endc
+.end
+"
+    file delete [file join $folder ${name}_trace.txt]
+    ngspice::run_or_gear $folder $name $step
+    set trace [trace::load [file join $folder ${name}_trace.txt] 1]
+    deviation::per_edge [list [lmap row $trace {lindex $row 0}] [lmap row $trace {lindex $row 1}]] \
+        2e-6 0.1e-6 19.8e-6
+}
 
 set deck [ngspice::load_step_deck "lovar load steps with 1 us edges" \
     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
@@ -64,31 +110,22 @@ foreach name $names deviation $deviations {
     puts "dev_${name}_mv = [format %.3f $deviation]"
 }
 
-# 0 to 20 and 1 to 20 mA edges from a load held since start-up, each in a run of its own, because
-# the boost filter still holds charge from the loads of the sequence above
-foreach name {0to20_settled 1to20_settled} current {0 0.1m} {
-    set run [ngspice::load_step_deck "lovar load step from a settled load" \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
-    append run "xload VOUT load_control load_sink
-iload 0 load_control pwl(0 $current 60u $current 61u 2m 91u 2m)
-
-.control
-save v(VOUT)
-tran 20n 91u 0 200n uic
-set wr_singlescale
-set wr_vecnames=false
-wrdata ${name}_trace.txt v(VOUT)
-.endc
-.end
-"
-    file delete [file join $folder ${name}_trace.txt]
-    ngspice::run_or_gear $folder $name $run
-    set settled [trace::load [file join $folder ${name}_trace.txt] 1]
-    set deviation [deviation::per_edge [list [lmap row $settled {lindex $row 0}] [lmap row $settled {lindex $row 1}]] \
-        60e-6 0.1e-6 30.9e-6]
-    puts "dev_${name}_mv = [format %.3f $deviation]"
-    lappend deviations $deviation
+# 0 to 20 and 1 to 20 mA edges from a load held since start-up, with an ideal current sink as the
+# specification's load, each in runs of its own, because the boost filter still holds charge from the
+# loads of the sequence above. The 0 to 20 mA edge is also run at VIN 3.3 V with the corner's
+# transistors and temperature; where the corner's supply is 3.3 V already, that run is the first one.
+set edge_runs {0to20_settled 0 {vdd} 1to20_settled 1m {vdd}}
+if {$env(SIGNOFF_VDD) != 3.3} {
+    lappend edge_runs 0to20_settled_high_supply 0 3.3
 }
+foreach {name current supply} $edge_runs {
+    set dev_${name} [settled_edge $name $current $supply]
+    puts "dev_${name}_mv = [format %.3f [set dev_${name}]]"
+}
+if {$env(SIGNOFF_VDD) == 3.3} {
+    puts "dev_0to20_settled_high_supply_mv = [format %.3f $dev_0to20_settled]"
+}
+lappend deviations $dev_0to20_settled $dev_1to20_settled
 puts "dev_max_mv = [format %.3f [tcl::mathfunc::max {*}$deviations]]"
 
 # release edges: overshoot, peak and recovery

@@ -22,8 +22,8 @@ listed in the README. A corner that has not been run is said to be open.
        cannot carry the ramp, so the 100 pF collapses
      - serious
      - MP1 is 320 um so that it carries 29 mA at tt and 8.3 mA at ss_cold with its gate at 0.3 V
-       (pass bench); comparator decision about 42 ns; the large path has a 30 kOhm gate resistor
-       (DR6) so its release is slower than the 50 V/us of the plan
+       (pass bench); comparator decision about 42 ns; the large path has a 60 kOhm gate resistor
+       (DR6, DR41) so its release is slower than the 50 V/us of the plan
      - loadstep (t_handover_ns, dev_max_mv) at every corner; pass.i_small_max_ma at ss_cold
      - MP1's ceiling met; release slew 2 V/us at tt, below the plan's 50 V/us, kept in
        signoff/pending; corners open
@@ -68,9 +68,9 @@ listed in the README. A corner that has not been run is said to be open.
    * - DR6
      - Level shifter inside the Cb loop: right-half-plane pair in the large state
      - serious
-     - Found in simulation: the direct drive oscillated at 20 mA. A 30 kOhm rppd between the shifter
-       node and MP2's gates puts the large path's pole near 1 MHz (doc/notes on the large-state
-       oscillation); the choice is recorded there
+     - Found in simulation: the direct drive oscillated at 20 mA. A 60 kOhm rppd between the shifter
+       node and MP2's gates puts the large path's pole near 0.5 MHz (doc/notes on the large-state
+       oscillation, and on the gate resistor's ringing for the move from 30 kOhm, DR41)
      - stability in the large state at switch-out and 20 mA, loadstep 1 to 20 mA
      - stable at tt; corners open
    * - DR7
@@ -331,3 +331,9 @@ It did not run the stability bench, the other load edges or the assist's own mis
      - trim (30 samples), accuracy and handover mismatch rows
      - lowest accuracy sample 1.1847 V, trimmed 1.1978 to 1.2020 V, ratio 1.55 to 1.71 (CI run of
        06617c9)
+   * - DR41
+     - ss, 3.3 V, -40 C, ideal 20 mA sink: VOUT rang near 10 MHz after a step from no load
+     - serious
+     - XRF 60 kOhm, large path pole near 0.5 MHz
+     - loadstep, ideal sink, every corner and at 3.3 V
+     - met; doc/notes on the gate resistor's ringing

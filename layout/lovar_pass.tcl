@@ -30,15 +30,24 @@ proc net_label {name layer x y {port 0}} {
 }
 
 # Magic writes rppd without its EXTBlock (111/0), which the kit's rules and the
-# extraction both need, so the block is written as a one-rectangle GDS cell here
-# and read back read-only, which keeps its layer.
-proc gds_block {file name layer x1 y1 x2 y2} {
+# extraction both need, so the block is written as a GDS cell of rectangles here
+# and read back read-only, which keeps its layer. RECTS lists x1 y1 x2 y2 of each.
+proc gds_block {file name layer rects} {
     set record {{type data} {return [binary format Sa* [expr {[string length $data] + 4}] "$type$data"]}}
     set date [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
     if {[string length $name] % 2} {append name "\0"}
-    set points {}
-    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+    set boundaries {}
+    foreach {x1 y1 x2 y2} $rects {
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        lappend boundaries \
+            [apply $record [binary format H4 0800] {}] \
+            [apply $record [binary format H4 0D02] [binary format S $layer]] \
+            [apply $record [binary format H4 0E02] [binary format S 0]] \
+            [apply $record [binary format H4 1003] [binary format I* $points]] \
+            [apply $record [binary format H4 1100] {}]
     }
     set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]
     set stream [join [list \
@@ -48,11 +57,7 @@ proc gds_block {file name layer x1 y1 x2 y2} {
         [apply $record [binary format H4 0305] $units] \
         [apply $record [binary format H4 0502] $date] \
         [apply $record [binary format H4 0606] $name] \
-        [apply $record [binary format H4 0800] {}] \
-        [apply $record [binary format H4 0D02] [binary format S $layer]] \
-        [apply $record [binary format H4 0E02] [binary format S 0]] \
-        [apply $record [binary format H4 1003] [binary format I* $points]] \
-        [apply $record [binary format H4 1100] {}] \
+        {*}$boundaries \
         [apply $record [binary format H4 0700] {}] \
         [apply $record [binary format H4 0400] {}]] {}]
     set channel [open $file wb]
@@ -385,30 +390,46 @@ foreach {name width length fingers drain gate source bulk} $nmos_devices {
     set x [expr {$x + $span + $device_gap}]
 }
 
-# gate resistor, turned along the row, in its own substrate ring
+# gate resistor, two rppd of 58 um in series, turned along the row one above the other, each in
+# its own substrate ring: the lower one from gate_large to the middle node at its right end, the
+# upper one from there back to its left end at large_drive, whose column runs down 1.5 um to the
+# right of the lower one's gate_large column
 set resistor_length 58.0
+set resistor_pitch 3.0
 set resistor_y [expr {$nmos_bottom + 1.27}]
 set resistor_x [expr {$x + 1.0 + $resistor_length / 2.0 + 1.5}]
-box values 0 0 0 0
-magic::gencell sg13g2::rppd xXRF w 0.5 l $resistor_length bar 0
-select cell xXRF
-rotate 90
-select cell xXRF
-set bounds [box values]
-move to [grid [expr {$resistor_x - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]]um \
-    [grid [expr {$resistor_y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]]um
-select clear
-foreach end {-1 1} net {gate_large large_drive} {
-    set column [expr {$resistor_x + $end * 29.28}]
-    rect metal2 [expr {$column - 0.1}] $nmos_stack [expr {$column + 0.1}] $resistor_y
-    via via2 $column $nmos_stack
-    via via3 $column $nmos_stack
-    lappend columns_above $net $column $nmos_stack
+set resistor_end [expr {$resistor_length / 2.0 + 0.28}]
+foreach name {xXRF1 xXRF2} y [list $resistor_y [expr {$resistor_y + $resistor_pitch}]] {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $resistor_length bar 0
+    select cell $name
+    rotate 90
+    select cell $name
+    set bounds [box values]
+    move to [grid [expr {$resistor_x - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]]um \
+        [grid [expr {$y - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]]um
+    select clear
 }
+set upper_y [expr {$resistor_y + $resistor_pitch}]
+set left [expr {$resistor_x - $resistor_end}]
+set right [expr {$resistor_x + $resistor_end}]
+rect metal2 [expr {$left - 0.1}] $nmos_stack [expr {$left + 0.1}] $resistor_y
+via via2 $left $nmos_stack
+via via3 $left $nmos_stack
+lappend columns_above gate_large $left $nmos_stack
+rect metal2 [expr {$right - 0.1}] $resistor_y [expr {$right + 0.1}] $upper_y
+set drop [expr {$left + 1.5}]
+rect metal2 [expr {$left - 0.1}] [expr {$upper_y - 0.1}] [expr {$drop + 0.1}] [expr {$upper_y + 0.1}]
+rect metal2 [expr {$drop - 0.1}] $nmos_stack [expr {$drop + 0.1}] $upper_y
+via via2 $drop $nmos_stack
+via via3 $drop $nmos_stack
+lappend columns_above large_drive $drop $nmos_stack
 set block_x [expr {$resistor_length / 2.0 + 0.43 + 0.18}]
-gds_block build/layout/lovar_pass_extblock.gds lovar_pass_extblock 111 \
-    [expr {$resistor_x - $block_x}] [expr {$resistor_y - 0.43}] \
-    [expr {$resistor_x + $block_x}] [expr {$resistor_y + 0.43}]
+set blocks {}
+foreach y [list $resistor_y $upper_y] {
+    lappend blocks [expr {$resistor_x - $block_x}] [expr {$y - 0.43}] [expr {$resistor_x + $block_x}] [expr {$y + 0.43}]
+}
+gds_block build/layout/lovar_pass_extblock.gds lovar_pass_extblock 111 $blocks
 gds readonly true
 gds read build/layout/lovar_pass_extblock.gds
 load lovar_pass
@@ -416,7 +437,7 @@ box values 0 0 0 0
 getcell lovar_pass_extblock
 set nmos_right [expr {$resistor_x + $resistor_length / 2.0 + 2.0}]
 if {$nmos_right > $track_right} {error "the NMOS row runs past the channel"}
-set nmos_top [expr {max($nmos_top, $resistor_y + 1.27)}]
+set nmos_top [expr {max($nmos_top, $upper_y + 1.27)}]
 
 # substrate ties along the whole NMOS row, and the VSS bus above them
 set ptap [expr {$nmos_top + 1.2}]

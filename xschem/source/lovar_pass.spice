@@ -34,7 +34,8 @@ XMA replica_drain gate_small VOUT VIN sg13_hv_pmos w=16u l=0.4u ng=2 ; conducts 
 XMN1 replica_drain replica_drain VSS VSS sg13_hv_nmos w=2u l=1u ; unit
 XMN2 large_drive replica_drain VSS VSS sg13_hv_nmos w=8u l=1u ng=4 ; four units, MP2 at the replica density less the offset, so the large state adds a loop gain of about eight and not thirty
 XMD large_drive large_drive VIN VIN sg13_hv_pmos w=4u l=0.4u ; 1/640 of MP2
-XRF large_drive gate_large VSS rppd w=0.5u l=58u ; 30 kOhm with the 5 pF of MP2 puts the large path pole near 1 MHz, damping the large state without slowing the turn-off
+XRF1 gate_large large_mid VSS rppd w=0.5u l=58u ; half of 60 kOhm: with MP2's 5 pF the large path's pole sits near 0.5 MHz, where MP2's eightfold share no longer rings with the 100 pF near 10 MHz
+XRF2 large_mid large_drive VSS rppd w=0.5u l=58u ; second half, drawn above the first
 
 * release clamp
 XMS2 clamp_middle clamp_middle VIN VIN sg13_hv_pmos w=4u l=0.4u ; copy of XMD

@@ -47,7 +47,7 @@ every one of them with its figure.
 | lovar_bias | EN level shifter that reads off without DVDD, constant-gm reference, bias good, lockout, soft start of VREF (tau 3.3 us), bias currents, threshold current from reference_soft across rppd |
 | lovar_ea | folded cascode with an lv PMOS pair in its own well (0.5 uA tail), cb of 2 pF into the output cascode's source, boost into the master diode that scales the folded branches, release path that discharges VOUT while the pass gate sits at VIN, delayed release of the pass gate at enable |
 | lovar_dynamic_bias | cascodes of the two sense drains to VOUT's level, referenced from a fixed bias current; MP1's share mirrored through a 16 kHz filter and a limiter into the EA's boost, both shares summed into the comparator's sense |
-| lovar_pass | MP1, MP2 and their 1/200 sense fingers in one array of the unit finger, replica shifter with a 30 kOhm gate resistor and a 16 uA turn-off pull-up, current comparator with 3:2 hysteresis, park switch |
+| lovar_pass | MP1, MP2 and their 1/200 sense fingers in one array of the unit finger, replica shifter with a 60 kOhm gate resistor and a 16 uA turn-off pull-up, current comparator with 3:2 hysteresis, park switch |
 | lovar_divider | rppd string with 32 taps, 4 by 8 tap tree, five DVDD to VIN latches, cap_cmim feedforward |
 | lovar_slew_assist | 0.25 pF from VOUT into a kick node biased by a diode, whose copy pulls gate_small towards VIN through a PMOS mirror once it carries four times its idle current, so MP1 and MP2's drive fall back when VOUT rises fast; no current reaches gate_small while VOUT is steady |
 
@@ -70,30 +70,31 @@ marked missed are listed in signoff/pending with their figures.
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
 | VOUT after enable | 1 mA, middle code | 1.2001 V | 1.1993 V | 1.2010 V | 1.182 to 1.218 V |
-| VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1978 to 1.2020 V | | | 1.196 to 1.204 V |
-| VOUT before trim | middle code, same 30 samples | 1.1721 to 1.2310 V | | | reported |
+| VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1977 to 1.2021 V | | | 1.196 to 1.204 V |
+| VOUT before trim | middle code, same 30 samples | 1.1720 to 1.2310 V | | | reported |
 | VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1968 to 1.2081 V | 1.1979 to 1.2053 V | 1.1949 V to above 1.218 V at no load (missed); the no-load reading was taken with the load sink leaking at 105 C | 1.182 to 1.218 V |
-| the same over mismatch | 10 samples at tt | 1.1847 to 1.2135 V | | | 1.182 to 1.218 V |
+| the same over mismatch | 10 samples at tt | 1.1863 to 1.2135 V | | | 1.182 to 1.218 V |
 | load regulation | 0 to 20 mA at the corner's supply | 0.23 mV/mA | 0.14 mV/mA | above 0.5 mV/mA (missed); read with the load sink leaking at 105 C | 0.5 mV/mA (stretch) |
 | quiescent current | no load | 17.6 uA | | | at most 20 uA |
 | start-up time | from EN, from a VIN ramp (VIN ramped from 0 in 10 us) | 17.0, 22.3 us | 20.9, 28.0 us | 12.5, 16.4 us | at most 100 us |
 | start-up peak and lowest VOUT | both start-ups | 1.2045 V, -0.3 mV | 1.2028 V, -0.2 mV | 1.2025 V, -0.4 mV | 1.26 V, -0.1 V |
-| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA in sequence, and 0-20, 1-20 mA from loads held since start-up, 1 us edges | 163 mV | 177 mV | 167 mV | at most 200 mV (stretch 120) |
-| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.327 V, 2.8 us | 1.311 V, 2.9 us | 1.363 V, above 2 us (missed); read with the load sink leaking at 105 C | 1.4 V, 2 us (recovery missed) |
+| largest step deviation | 0-1-0, 1-20-1, 0-20-0 mA in sequence on a compliant sink, and 0-20, 1-20 mA of an ideal current sink from loads held since start-up, 1 us edges | 158 mV | 136 mV | 171 mV | at most 200 mV (stretch 120) |
+| the same at VIN 3.3 V | 0 to 20 mA of an ideal current sink from no load held since start-up, the corner's transistors and temperature | 138 mV | 121 mV | 171 mV (the corner's own supply) | at most 200 mV |
+| VOUT peak after a release, recovery to 2% | 20 to 0 mA | 1.326 V, 2.8 us | 1.310 V, 2.9 us | 1.362 V, above 2 us (missed); read with the load sink leaking at 105 C | 1.4 V, 2 us (recovery missed) |
 | switch-in and switch-out load | slow ramp, metered | 1.88, 1.16 mA | 1.96, 1.24 mA | 1.89, 1.14 mA | 0.9 to 1.5, 0.6 to 1.0 mA (missed); ratio at least 1.3 |
-| hysteresis ratio over mismatch | 10 samples at tt | 1.55 to 1.71 | | | at least 1.3 |
-| handover time | to MP2 carrying a tenth of the load | 206 ns | 230 ns | 191 ns | at most 100 ns (missed) |
+| hysteresis ratio over mismatch | 10 samples at tt | 1.54 to 1.69 | | | at least 1.3 |
+| handover time | to MP2 carrying a tenth of the load | 243 ns | 277 ns | 218 ns | at most 100 ns (missed) |
 | phase margin, no load | | 64.0 deg | 71.7 deg | 81.5 deg | at least 45 deg |
-| phase margin below switch-in, above switch-out, at 20 mA | | 26.8, 28.4, 25.0 deg | 24.9, 26.2, 34.1 deg | 30.7, 32.7, 24.9 deg | at least 45 deg (missed) |
+| phase margin below switch-in, above switch-out, at 20 mA | | 26.8, 28.4, 34.7 deg | 24.9, 26.2, 43.3 deg | 30.7, 32.7, 34.9 deg | at least 45 deg (missed) |
 | unity-gain frequency of the outer loop, no load | | 276 kHz | 236 kHz | 258 kHz | |
-| ringing damping, no load and 20 mA | 5% load steps, 100 ns edges | 0.60, 0.15 | 0.51, 0.23 | 0.60, 0.14 | at least 0.4 (20 mA missed) |
+| ringing damping, no load and 20 mA | 5% load steps, 100 ns edges | 0.60, 0.41 | 0.52, 0.51 | 0.60, 0.39 | at least 0.4 (20 mA at ff_hot missed) |
 | PSRR at 10 kHz | no load, 20 mA | 58.4, 54.3 dB | 56.4, 44.4 dB | 38.9 (missed), 56.3 dB | at least 40 dB |
 | dropout | 20 mA, VOUT 1% low | | 236 mV | | at most 300 mV |
 | MP1 alone at VOUT 1.0 V | gate at the amplifier's floor | 29.1 mA | 8.3 mA | 61.2 mA | at least 5 mA |
 | parked MP2 array off current | | 0.16 nA | 0.1 pA | 0.12 uA | at most 1 uA |
 | bias current of the amplifier | smallest after either start-up | 1.01 uA | 0.72 uA | 1.42 uA | at least 0.25 uA |
 | error amplifier DC gain | lovar_ea alone, its own configuration | 52.3 dB | 53.1 dB | 49.9 dB | at least 60 dB (missed) |
-| step deviation, model and transistors | load steps as above | 140.3, 157.7 mV (11.0%) | 127.8, 152.1 mV (16.0%) | 171.4, 166.2 mV (3.1%) | within 25% |
+| step deviation, model and transistors | the sequence of load steps above, compliant sink | 139.4, 157.7 mV (11.6%) | 135.1, 136.1 mV (0.8%) | 171.6, 165.8 mV (3.5%) | within 25% |
 
 PSRR is given at the three corners only. At VIN 1.8 V and 105 C with 20 mA, PSRR is below 40 dB,
 with slow and with fast transistors, because both pass devices sit close to dropout there.

@@ -1,7 +1,7 @@
 # Corner crossings
 
 Each block's shortest bench, run once at each crossing of the LOVAR specification, section 12, on the
-schematics (`make crossings`, started 2026-12-26 05:42 UTC or earlier). The crossings are slow and cold (ss, -40 C, VIN 1.8 V,
+schematics (`make crossings`, started 2026-12-26 11:40 UTC or earlier). The crossings are slow and cold (ss, -40 C, VIN 1.8 V,
 passives wcs), slow and cold at high supply (the same at VIN 3.3 V), fast and hot at low supply (ff, 105 C,
 VIN 1.8 V, passives bcs), and passives against
 transistors at 27 C and VIN 2.5 V (ss MOS with bcs passives, ff MOS with wcs passives). The rows are the
@@ -13,9 +13,9 @@ project's own checks that each block still works there. This file is generated b
 |---|---|---|
 | bias | bias_current, met on the schematic: 0.724814 uA (at least 0.25) at slow_cold | ea_vin=7.2481e-07, ea_en=7.2481e-07, ea_late=7.2481e-07, threshold_a=3.6711e-07, reference_soft_v=0.59981..0.59981, t_10=5.2489e-05, t_90=6.1254e-05, enable_lost_v=3.8551e-07..3.8551e-07, enable_nodvdd_v=0.0005819..0.0005819, enable_late_v=0.0005819..0.0005819, supply_a=2.5202e-06, shift_a=3.6246e-07, compare_a=3.6246e-07, off_a=4.088e-11, iout_ua=0.72481, shift_ua=0.36246, compare_ua=0.36246, threshold_ua=0.36711, t_soft_us=8.7643, iq_bias_ua=1.0705, iq_off_ua=4.088e-05 |
 | ea | ea_dc_gain, missed on the schematic: 53.0261 dB (at least 60) at slow_cold | balance=0.59972, offset_mv=-0.2807, input_low=0.59949, input_high=0.59994, gain_db=53.026 |
-| pass | pass_off_current, met on the schematic: 2.33147e-08 uA (at most 1) at slow_cold | i_small_max_ma=8.2968, gate_switch_in=0.79206, ioff_ua=2.3315e-08, t_in=1.0914e-05, t_out=2.3317e-05, i_in=1.2043e-06, i_out=7.8816e-07, i_switch_in_ua=1.2043, i_switch_out_ua=0.78816, ratio=1.5279, gate_settled=1.3285, t_20=1.0927e-05, t_80=1.0988e-05, slew_v_per_us=4.6543, i_mp1_release=0.0011999, i_mp2_release=1.0522e-07, i_mp2_release_pct=0.0087689, t_cross=3.0044e-05, t_decided=3.0078e-05, t_decide_ns=34.51 |
+| pass | pass_off_current, met on the schematic: 2.33147e-08 uA (at most 1) at slow_cold | i_small_max_ma=8.2968, gate_switch_in=0.79206, ioff_ua=2.3315e-08, t_in=1.0914e-05, t_out=2.3317e-05, i_in=1.2043e-06, i_out=7.8816e-07, i_switch_in_ua=1.2043, i_switch_out_ua=0.78816, ratio=1.5279, gate_settled=1.3247, t_20=1.094e-05, t_80=1.1057e-05, slew_v_per_us=2.4233, i_mp1_release=0.0011999, i_mp2_release=1.2731e-07, i_mp2_release_pct=0.01061, t_cross=3.0044e-05, t_decided=3.0078e-05, t_decide_ns=34.51 |
 | iq | iq_settles, met on the schematic: 1.20099 V (at least 1.182, at most 1.218) at slow_cold | iq_a=-1.2367e-05, vout_v=1.201, iq_ua=12.367, vout_noload_v=1.201 |
-| loadstep | step_deviation, met on the schematic: 145.138 mV (at most 200) at slow_cold | dev_0to1_mv=53.046, dev_1to0_mv=57.556, dev_0to1_again_mv=51.875, dev_1to20_mv=65.881, dev_20to1_mv=44.346, dev_1to0_again_mv=55.789, dev_0to20_mv=139.03, dev_20to0_mv=123.66, dev_0to20_settled_mv=145.14, dev_1to20_settled_mv=65.898, dev_max_mv=145.14, over_1to0_mv=57.556, settle_1to0_us=1.3576, over_20to1_mv=44.346, settle_20to1_us=0.2228, over_1to0_again_mv=55.789, settle_1to0_again_us=1.3016, over_20to0_mv=123.66, settle_20to0_us=3.1232, release_peak_v=1.3195, release_settle_us=3.1232, branch_noload_ua=1.3579, branch_min_ua=1.3579, branch_ratio=1, sense_ratio_1ma=1.0801, sense_ratio_20ma=0.9 |
+| loadstep | step_deviation, met on the schematic: 146.198 mV (at most 200) at slow_cold | gear_loadstep=0, dev_0to1_mv=53.043, dev_1to0_mv=57.518, dev_0to1_again_mv=52.023, dev_1to20_mv=76.248, dev_20to1_mv=45.11, dev_1to0_again_mv=55.787, dev_0to20_mv=146.2, dev_20to0_mv=123.28, gear_0to20_settled_settle=1, gear_0to20_settled=0, dev_0to20_settled_mv=144.69, gear_1to20_settled_settle=1, gear_1to20_settled=0, dev_1to20_settled_mv=82.947, gear_0to20_settled_high_supply_settle=0, gear_0to20_settled_high_supply=0, dev_0to20_settled_high_supply_mv=130.06, dev_max_mv=146.2, over_1to0_mv=57.518, settle_1to0_us=1.3576, over_20to1_mv=45.11, settle_20to1_us=0.1721, over_1to0_again_mv=55.787,  |
 
 ## slow_cold_high_supply
 
@@ -23,9 +23,9 @@ project's own checks that each block still works there. This file is generated b
 |---|---|---|
 | bias | bias_current, met on the schematic: 0.758065 uA (at least 0.25) at slow_cold_high_supply | ea_vin=7.5807e-07, ea_en=7.5807e-07, ea_late=7.5807e-07, threshold_a=3.6719e-07, reference_soft_v=0.59985..0.59985, t_10=5.1591e-05, t_90=6.0338e-05, enable_lost_v=1.5931e-07, enable_nodvdd_v=0.00069488..0.00069488, enable_late_v=0.00069488..0.00069488, supply_a=2.6437e-06, shift_a=3.7906e-07, compare_a=3.7906e-07, off_a=1.6176e-11, iout_ua=0.75806, shift_ua=0.37906, compare_ua=0.37906, threshold_ua=0.36719, t_soft_us=8.7472, iq_bias_ua=1.1275, iq_off_ua=1.6176e-05 |
 | ea | ea_dc_gain, missed on the schematic: 52.1725 dB (at least 60) at slow_cold_high_supply | balance=0.59969, offset_mv=-0.3065, input_low=0.59946, input_high=0.59995, gain_db=52.172 |
-| pass | pass_off_current, met on the schematic: 4.37428e-08 uA (at most 1) at slow_cold_high_supply | i_small_max_ma=53.226, gate_switch_in=2.304, ioff_ua=4.3743e-08, t_in=1.133e-05, t_out=2.3221e-05, i_in=1.3402e-06, i_out=8.4665e-07, i_switch_in_ua=1.3401, i_switch_out_ua=0.84665, ratio=1.5829, gate_settled=2.8205, t_20=1.1343e-05, t_80=1.14e-05, slew_v_per_us=5.0596, i_mp1_release=0.0011999, i_mp2_release=2.0702e-07, i_mp2_release_pct=0.017253, t_cross=3.0046e-05, t_decided=3.008e-05, t_decide_ns=33.38 |
+| pass | pass_off_current, met on the schematic: 4.39648e-08 uA (at most 1) at slow_cold_high_supply | i_small_max_ma=53.226, gate_switch_in=2.304, ioff_ua=4.3965e-08, t_in=1.133e-05, t_out=2.3221e-05, i_in=1.3402e-06, i_out=8.4665e-07, i_switch_in_ua=1.3401, i_switch_out_ua=0.84665, ratio=1.5829, gate_settled=2.8177, t_20=1.1355e-05, t_80=1.1466e-05, slew_v_per_us=2.5977, i_mp1_release=0.0011999, i_mp2_release=2.128e-07, i_mp2_release_pct=0.017734, t_cross=3.0046e-05, t_decided=3.008e-05, t_decide_ns=33.38 |
 | iq | iq_settles, met on the schematic: 1.20158 V (at least 1.182, at most 1.218) at slow_cold_high_supply | iq_a=-1.339e-05, vout_v=1.2016, iq_ua=13.389, vout_noload_v=1.2016 |
-| loadstep | step_deviation, met on the schematic: 136.961 mV (at most 200) at slow_cold_high_supply | dev_0to1_mv=50.502, dev_1to0_mv=54.187, dev_0to1_again_mv=49.517, dev_1to20_mv=54.423, dev_20to1_mv=38.16, dev_1to0_again_mv=52.595, dev_0to20_mv=130.87, dev_20to0_mv=112.35, dev_0to20_settled_mv=136.96, dev_1to20_settled_mv=54.594, dev_max_mv=136.96, over_1to0_mv=54.187, settle_1to0_us=1.2705, over_20to1_mv=38.16, settle_20to1_us=0.123, over_1to0_again_mv=52.595, settle_1to0_again_us=1.2247, over_20to0_mv=112.35, settle_20to0_us=3.0462, release_peak_v=1.3096, release_settle_us=3.0462, branch_noload_ua=1.5702, branch_min_ua=1.5702, branch_ratio=1, sense_ratio_1ma=1.0956, sense_ratio_20ma=1.0123 |
+| loadstep | step_deviation, met on the schematic: 132.454 mV (at most 200) at slow_cold_high_supply | gear_loadstep=0, dev_0to1_mv=50.487, dev_1to0_mv=54.195, dev_0to1_again_mv=49.524, dev_1to20_mv=63.617, dev_20to1_mv=38.963, dev_1to0_again_mv=52.603, dev_0to20_mv=132.45, dev_20to0_mv=112.01, gear_0to20_settled_settle=0, gear_0to20_settled=0, dev_0to20_settled_mv=130.06, gear_1to20_settled_settle=0, gear_1to20_settled=0, dev_1to20_settled_mv=70.231, dev_0to20_settled_high_supply_mv=130.06, dev_max_mv=132.45, over_1to0_mv=54.195, settle_1to0_us=1.2705, over_20to1_mv=38.963, settle_20to1_us=0.0893, over_1to0_again_mv=52.603, settle_1to0_again_us=1.2249, over_20to0_mv=112.01, settle_20to0_us=3.07 |
 
 ## fast_hot_low_supply
 
@@ -33,9 +33,9 @@ project's own checks that each block still works there. This file is generated b
 |---|---|---|
 | bias | bias_current, met on the schematic: 1.37456 uA (at least 0.25) at fast_hot_low_supply | ea_vin=1.3746e-06, ea_en=1.3746e-06, ea_late=1.3746e-06, threshold_a=4.3711e-07, reference_soft_v=0.59998..0.59998, t_10=5.177e-05, t_90=5.7856e-05, enable_lost_v=1.2896e-07..1.2896e-07, enable_nodvdd_v=0.0022641..0.0022641, enable_late_v=0.0022641..0.0022641, supply_a=4.7717e-06, shift_a=6.8739e-07, compare_a=6.8739e-07, off_a=8.2281e-10, iout_ua=1.3746, shift_ua=0.68739, compare_ua=0.68739, threshold_ua=0.43711, t_soft_us=6.0856, iq_bias_ua=2.0223, iq_off_ua=0.00082281 |
 | ea | ea_dc_gain, missed on the schematic: 48.2312 dB (at least 60) at fast_hot_low_supply | balance=0.5986, offset_mv=-1.399, input_low=0.5982, input_high=0.59898, gain_db=48.231 |
-| pass | pass_off_current, met on the schematic: 0.0944621 uA (at most 1) at fast_hot_low_supply | i_small_max_ma=11.358, gate_switch_in=1.0309, ioff_ua=0.094462, t_in=1.1005e-05, t_out=2.3356e-05, i_in=1.242e-06, i_out=7.9354e-07, i_switch_in_ua=1.242, i_switch_out_ua=0.79354, ratio=1.5651, gate_settled=1.7209, t_20=1.1012e-05, t_80=1.1037e-05, slew_v_per_us=1.8879, i_mp1_release=0.0011998, i_mp2_release=4.4076e-07, i_mp2_release_pct=0.036738, t_cross=3.0046e-05, t_decided=3.0077e-05, t_decide_ns=30.34 |
+| pass | pass_off_current, met on the schematic: 0.0944621 uA (at most 1) at fast_hot_low_supply | i_small_max_ma=11.358, gate_switch_in=1.0309, ioff_ua=0.094462, t_in=1.1005e-05, t_out=2.3356e-05, i_in=1.242e-06, i_out=7.9354e-07, i_switch_in_ua=1.242, i_switch_out_ua=0.79354, ratio=1.5651, gate_settled=1.7181, t_20=1.1018e-05, t_80=1.1061e-05, slew_v_per_us=1.1459, i_mp1_release=0.0011998, i_mp2_release=4.6644e-07, i_mp2_release_pct=0.038878, t_cross=3.0046e-05, t_decided=3.0077e-05, t_decide_ns=30.34 |
 | iq | iq_settles, met on the schematic: 1.21106 V (at least 1.182, at most 1.218) at fast_hot_low_supply | iq_a=-3.1209e-05, vout_v=1.2111, iq_ua=31.209, vout_noload_v=1.2111 |
-| loadstep | step_deviation, met on the schematic: 189.541 mV (at most 200) at fast_hot_low_supply | dev_0to1_mv=59.349, dev_1to0_mv=70.977, dev_0to1_again_mv=59.1, dev_1to20_mv=86.517, dev_20to1_mv=91.679, dev_1to0_again_mv=71.216, dev_0to20_mv=180.75, dev_20to0_mv=189.54, dev_0to20_settled_mv=181.15, dev_1to20_settled_mv=86.547, dev_max_mv=189.54, over_1to0_mv=70.977, settle_1to0_us=1.0874, over_20to1_mv=91.679, settle_20to1_us=0.5387, over_1to0_again_mv=71.216, settle_1to0_again_us=1.1302, over_20to0_mv=189.54, settle_20to0_us=3.384, release_peak_v=1.3833, release_settle_us=3.384, branch_noload_ua=3.1812, branch_min_ua=3.1812, branch_ratio=1, sense_ratio_1ma=1.1187, sense_ratio_20ma=0.94761 |
+| loadstep | step_deviation, met on the schematic: 190.654 mV (at most 200) at fast_hot_low_supply | gear_loadstep=0, dev_0to1_mv=59.269, dev_1to0_mv=70.979, dev_0to1_again_mv=59.1, dev_1to20_mv=94.112, dev_20to1_mv=89.461, dev_1to0_again_mv=71.218, dev_0to20_mv=183.17, dev_20to0_mv=187.91, gear_0to20_settled_settle=0, gear_0to20_settled=0, dev_0to20_settled_mv=190.65, gear_1to20_settled_settle=0, gear_1to20_settled=0, dev_1to20_settled_mv=103.2, gear_0to20_settled_high_supply_settle=0, gear_0to20_settled_high_supply=0, dev_0to20_settled_high_supply_mv=178.7, dev_max_mv=190.65, over_1to0_mv=70.979, settle_1to0_us=1.0875, over_20to1_mv=89.461, settle_20to1_us=0.5232, over_1to0_again_mv=71.218,  |
 
 ## slow_mos_fast_passives
 
@@ -43,9 +43,9 @@ project's own checks that each block still works there. This file is generated b
 |---|---|---|
 | bias | bias_current, met on the schematic: 1.15753 uA (at least 0.25) at slow_mos_fast_passives | ea_vin=1.1575e-06, ea_en=1.1575e-06, ea_late=1.1575e-06, threshold_a=4.4422e-07, reference_soft_v=0.6..0.6, t_10=5.1573e-05, t_90=5.7548e-05, enable_lost_v=3.886e-08..3.886e-08, enable_nodvdd_v=0.0010275..0.0010276, enable_late_v=0.0010275..0.0010276, supply_a=4.0231e-06, shift_a=5.7882e-07, compare_a=5.7882e-07, off_a=2.8095e-11, iout_ua=1.1575, shift_ua=0.57882, compare_ua=0.57882, threshold_ua=0.44422, t_soft_us=5.9756, iq_bias_ua=1.7079, iq_off_ua=2.8095e-05 |
 | ea | ea_dc_gain, missed on the schematic: 51.8335 dB (at least 60) at slow_mos_fast_passives | balance=0.59954, offset_mv=-0.4621, input_low=0.59928, input_high=0.59979, gain_db=51.834 |
-| pass | pass_off_current, met on the schematic: 3.45064e-05 uA (at most 1) at slow_mos_fast_passives | i_small_max_ma=24.522, gate_switch_in=1.5357, ioff_ua=3.4506e-05, t_in=1.1142e-05, t_out=2.3307e-05, i_in=1.2745e-06, i_out=8.149e-07, i_switch_in_ua=1.2745, i_switch_out_ua=0.8149, ratio=1.564, gate_settled=2.1507, t_20=1.1152e-05, t_80=1.1196e-05, slew_v_per_us=4.843, i_mp1_release=0.0011996, i_mp2_release=4.0093e-07, i_mp2_release_pct=0.033421, t_cross=3.0046e-05, t_decided=3.0079e-05, t_decide_ns=33.43 |
+| pass | pass_off_current, met on the schematic: 3.45064e-05 uA (at most 1) at slow_mos_fast_passives | i_small_max_ma=24.522, gate_switch_in=1.5357, ioff_ua=3.4506e-05, t_in=1.1142e-05, t_out=2.3307e-05, i_in=1.2745e-06, i_out=8.149e-07, i_switch_in_ua=1.2745, i_switch_out_ua=0.8149, ratio=1.564, gate_settled=2.1456, t_20=1.1162e-05, t_80=1.1244e-05, slew_v_per_us=2.5985, i_mp1_release=0.0011996, i_mp2_release=4.3316e-07, i_mp2_release_pct=0.036109, t_cross=3.0046e-05, t_decided=3.0079e-05, t_decide_ns=33.43 |
 | iq | iq_settles, met on the schematic: 1.20145 V (at least 1.182, at most 1.218) at slow_mos_fast_passives | iq_a=-1.9527e-05, vout_v=1.2015, iq_ua=19.527, vout_noload_v=1.2014 |
-| loadstep | step_deviation, met on the schematic: 165.306 mV (at most 200) at slow_mos_fast_passives | dev_0to1_mv=60.916, dev_1to0_mv=58.812, dev_0to1_again_mv=60.312, dev_1to20_mv=75.286, dev_20to1_mv=69.518, dev_1to0_again_mv=59.192, dev_0to20_mv=163.67, dev_20to0_mv=153.99, dev_0to20_settled_mv=165.31, dev_1to20_settled_mv=75.296, dev_max_mv=165.31, over_1to0_mv=58.812, settle_1to0_us=1.1269, over_20to1_mv=69.518, settle_20to1_us=0.3986, over_1to0_again_mv=59.192, settle_1to0_again_us=1.1338, over_20to0_mv=153.99, settle_20to0_us=3.0564, release_peak_v=1.3502, release_settle_us=3.0564, branch_noload_ua=2.3697, branch_min_ua=2.3697, branch_ratio=1, sense_ratio_1ma=1.0915, sense_ratio_20ma=1.0 |
+| loadstep | step_deviation, met on the schematic: 164.012 mV (at most 200) at slow_mos_fast_passives | gear_loadstep=0, dev_0to1_mv=60.97, dev_1to0_mv=58.812, dev_0to1_again_mv=60.312, dev_1to20_mv=82.337, dev_20to1_mv=67.794, dev_1to0_again_mv=59.182, dev_0to20_mv=164.01, dev_20to0_mv=152.63, gear_0to20_settled_settle=0, gear_0to20_settled=0, dev_0to20_settled_mv=159.54, gear_1to20_settled_settle=0, gear_1to20_settled=0, dev_1to20_settled_mv=89.522, gear_0to20_settled_high_supply_settle=0, gear_0to20_settled_high_supply=0, dev_0to20_settled_high_supply_mv=154.75, dev_max_mv=164.01, over_1to0_mv=58.812, settle_1to0_us=1.1269, over_20to1_mv=67.794, settle_20to1_us=0.3834, over_1to0_again_mv=59.18 |
 
 ## fast_mos_slow_passives
 
@@ -53,7 +53,7 @@ project's own checks that each block still works there. This file is generated b
 |---|---|---|
 | bias | bias_current, met on the schematic: 0.898704 uA (at least 0.25) at fast_mos_slow_passives | ea_vin=8.987e-07, ea_en=8.987e-07, ea_late=8.987e-07, threshold_a=3.6378e-07, reference_soft_v=0.59983..0.59983, t_10=5.1707e-05, t_90=6.0544e-05, enable_lost_v=4.1704e-08, enable_nodvdd_v=0.0012769..0.0012769, enable_late_v=0.0012769..0.0012769, supply_a=3.1255e-06, shift_a=4.4939e-07, compare_a=4.4939e-07, off_a=3.2754e-11, iout_ua=0.8987, shift_ua=0.44939, compare_ua=0.44939, threshold_ua=0.36378, t_soft_us=8.8365, iq_bias_ua=1.328, iq_off_ua=3.2754e-05 |
 | ea | ea_dc_gain, missed on the schematic: 52.4849 dB (at least 60) at fast_mos_slow_passives | balance=0.59933, offset_mv=-0.6659, input_low=0.5991, input_high=0.59957, gain_db=52.485 |
-| pass | pass_off_current, met on the schematic: 0.000767177 uA (at most 1) at fast_mos_slow_passives | i_small_max_ma=34.348, gate_switch_in=1.6833, ioff_ua=0.00076718, t_in=1.1179e-05, t_out=2.3313e-05, i_in=1.2952e-06, i_out=8.1744e-07, i_switch_in_ua=1.2952, i_switch_out_ua=0.81744, ratio=1.5844, gate_settled=2.2774, t_20=1.1191e-05, t_80=1.1237e-05, slew_v_per_us=2.9005, i_mp1_release=0.0011999, i_mp2_release=2.2588e-07, i_mp2_release_pct=0.018824, t_cross=3.0046e-05, t_decided=3.0078e-05, t_decide_ns=31.27 |
+| pass | pass_off_current, met on the schematic: 0.000767177 uA (at most 1) at fast_mos_slow_passives | i_small_max_ma=34.348, gate_switch_in=1.6833, ioff_ua=0.00076718, t_in=1.1179e-05, t_out=2.3313e-05, i_in=1.2952e-06, i_out=8.1744e-07, i_switch_in_ua=1.2952, i_switch_out_ua=0.81744, ratio=1.5844, gate_settled=2.272, t_20=1.1201e-05, t_80=1.1287e-05, slew_v_per_us=1.5866, i_mp1_release=0.0012001, i_mp2_release=2.056e-07, i_mp2_release_pct=0.017132, t_cross=3.0046e-05, t_decided=3.0078e-05, t_decide_ns=31.28 |
 | iq | iq_settles, met on the schematic: 1.20158 V (at least 1.182, at most 1.218) at fast_mos_slow_passives | iq_a=-1.6293e-05, vout_v=1.2016, iq_ua=16.293, vout_noload_v=1.2016 |
-| loadstep | step_deviation, met on the schematic: 163.003 mV (at most 200) at fast_mos_slow_passives | dev_0to1_mv=60.383, dev_1to0_mv=59.548, dev_0to1_again_mv=58.325, dev_1to20_mv=57.528, dev_20to1_mv=47.64, dev_1to0_again_mv=60.483, dev_0to20_mv=156.5, dev_20to0_mv=129.91, dev_0to20_settled_mv=163, dev_1to20_settled_mv=56.151, dev_max_mv=163, over_1to0_mv=59.548, settle_1to0_us=1.2493, over_20to1_mv=47.64, settle_20to1_us=0.292, over_1to0_again_mv=60.483, settle_1to0_again_us=1.3687, over_20to0_mv=129.91, settle_20to0_us=2.7415, release_peak_v=1.3275, release_settle_us=2.7415, branch_noload_ua=1.9822, branch_min_ua=1.9822, branch_ratio=1, sense_ratio_1ma=1.146, sense_ratio_20ma=1.022, t_compa |
+| loadstep | step_deviation, met on the schematic: 156.19 mV (at most 200) at fast_mos_slow_passives | gear_loadstep=1, dev_0to1_mv=60.354, dev_1to0_mv=59.591, dev_0to1_again_mv=58.461, dev_1to20_mv=66.611, dev_20to1_mv=47.195, dev_1to0_again_mv=60.549, dev_0to20_mv=156.19, dev_20to0_mv=129.27, gear_0to20_settled_settle=0, gear_0to20_settled=0, dev_0to20_settled_mv=144.29, gear_1to20_settled_settle=0, gear_1to20_settled=0, dev_1to20_settled_mv=74.793, gear_0to20_settled_high_supply_settle=0, gear_0to20_settled_high_supply=0, dev_0to20_settled_high_supply_mv=140.25, dev_max_mv=156.19, over_1to0_mv=59.591, settle_1to0_us=1.2511, over_20to1_mv=47.195, settle_20to1_us=0.2522, over_1to0_again_mv=60.5 |
 

@@ -90,33 +90,33 @@ both blocks on the node.
 
 The parameters below come from the model bench at each corner (`signoff sim signoff/lovar.toml model
 --corner CORNER --samples 0`), with lovar_ea and lovar_pass simulated from their extracted layouts and
-the other cells from their schematics. They were read from the bench's runs of 2026-12-25 (build/runs/model_*)
-with lovar_ea's mirror at 8 um by 2 um, before it was made 32 um by 4 um. The runs of the CI keep their
-own parameter files in their run folders. VOUT per code is 0.6 V over the divider ratio. g_m and I_su
+the other cells from their schematics. They were read from the parameter files of the bench's runs of
+2026-12-26 at each corner, with the 60 kOhm gate resistor of MP2 (outside the project, under
+/work/runs/model_*). The runs of the CI keep their own parameter files in their run folders. VOUT per code is 0.6 V over the divider ratio. g_m and I_su
 are read where the pass carries 1 mA.
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | V_ref | V | 0.5948 | 0.5862 | 0.5983 |
-| tau_ss | us | 3.38 | 3.992 | 2.775 |
+| tau_ss | us | 3.38 | 3.993 | 2.775 |
 | VOUT at code 0 | V | 1.128 | 1.128 | 1.128 |
 | VOUT at code 16 | V | 1.2 | 1.2 | 1.2 |
 | VOUT at code 31 | V | 1.277 | 1.277 | 1.277 |
 | R_div | kOhm | 479.5 | 522.2 | 438.4 |
-| g_m | uS | 7.79 | 6.755 | 8.713 |
-| I_su at 1 mA | uA | 0.5019 | 0.3626 | 0.6483 |
-| I_q at no load | uA | 2.04 | 1.416 | 2.81 |
-| I_q at 20 mA | uA | 6.296 | 5.783 | 6.447 |
-| V_s at 1 mA | mV | 57.78 | 50.07 | 61.46 |
-| C_b | pF | 2.063 | 2.266 | 1.851 |
-| C_g | pF | 0.4791 | 0.4812 | 0.4831 |
-| tau_b | us | 13.97 | 30.4 | 4.947 |
-| I_in | mA | 1.957 | 2.009 | 1.97 |
-| I_out | mA | 1.093 | 1.207 | 1.03 |
-| decision time | ns | 78.02 | 103.2 | 63.67 |
-| tau_L | ns | 116 | 115.4 | 202.5 |
-| k_L |  | 0.06374 | 0.07117 | 0.07216 |
-| tau_P | ns | 6.209 | 6.505 | 22.67 |
+| g_m | uS | 7.771 | 6.647 | 8.716 |
+| I_su at 1 mA | uA | 0.5076 | 0.3659 | 0.6577 |
+| I_q at no load | uA | 2.069 | 1.444 | 2.839 |
+| I_q at 20 mA | uA | 6.32 | 5.805 | 6.473 |
+| V_s at 1 mA | mV | 57.61 | 49.98 | 61.27 |
+| C_b | pF | 2.069 | 2.265 | 1.854 |
+| C_g | pF | 0.4999 | 0.5008 | 0.5041 |
+| tau_b | us | 13.97 | 30.39 | 4.947 |
+| I_in | mA | 1.958 | 2.01 | 1.971 |
+| I_out | mA | 1.093 | 1.207 | 1.029 |
+| decision time | ns | 78.41 | 103.7 | 64.02 |
+| tau_L | ns | 199.2 | 206.7 | 247.7 |
+| k_L |  | 0.06584 | 0.0738 | 0.07288 |
+| tau_P | ns | 5.046 | 6.439 | 19.91 |
 
 ## Agreement with the transistors
 
@@ -128,16 +128,17 @@ largest deviation, and must be at most 25% at every corner.
 
 | corner | model (mV) | transistors (mV) | step_error_pct | limit |
 |---|---|---|---|---|
-| tt, 2.5 V, 27 C | 140.3 | 157.7 | 11.0 | met |
-| ss_cold, 1.8 V, -40 C | 127.8 | 152.1 | 16.0 | met |
-| ff_hot, 3.3 V, 105 C | 171.4 | 166.2 | 3.1 | met |
+| tt, 2.5 V, 27 C | 139.4 | 157.7 | 11.6 | met |
+| ss_cold, 1.8 V, -40 C | 135.1 | 136.1 | 0.8 | met |
+| ff_hot, 3.3 V, 105 C | 171.6 | 165.8 | 3.5 | met |
 
-These figures come from the clean-clone CI run of commit 06617c9 on 2026-12-26 (extracted lovar_ea
-and lovar_pass, the other cells from their schematics). The model has no slew assist: the assist of
-lovar_slew_assist is idle in the block simulations, which hold VOUT, and the model bench's stimulus is
-the load-step bench's sequence alone, not its edges from loads held since start-up. The largest deviation of the transistors is the dip on the 0 to 20 mA edge at tt and ss_cold
-(doc/model_step.png shows tt, plotted by `tclsh model/plot.tcl RUN_FOLDER doc/model_step.png` from the
-bench's run folder, before the last mirror change) and the rise after the 20 to 0 mA release at ff_hot.
+These figures come from the same runs of the model bench (extracted lovar_ea and lovar_pass, the other
+cells from their schematics). The model has no slew assist: the assist of lovar_slew_assist is idle in
+the block simulations, which hold VOUT, and the model bench's stimulus is the load-step bench's sequence
+alone, not its edges of an ideal sink from loads held since start-up. The largest deviation of the
+transistors is the dip on the 0 to 20 mA edge at every corner (doc/model_step.png shows tt, plotted by
+`tclsh model/plot.tcl RUN_FOLDER doc/model_step.png` from the tt run's folder). During the first 0.4 us
+of that edge the transistors ring between about 1.04 and 1.12 V, faster than the model follows.
 
 With lovar_ea's mirror at 8 um by 2 um the transistors deviated 306.6 mV at ff_hot and the model 166.6
 mV (45.7%). In that run gate_small stopped about 0.37 V below VIN after the release, where MP1 still

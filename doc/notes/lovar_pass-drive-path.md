@@ -8,8 +8,9 @@ crossover, tens of MHz, and about 1 mA of bias in the gate_large driver, so it w
 
 The block's first cut mirrored the excess 16 times into XMD, so that gate_large reached 0.24 V in
 dropout at ss_cold. In the whole regulator that path oscillated at 20 mA (see the note on the
-large-state oscillation). The mirror is now 4 units and a 30 kOhm rppd (XRF) sits between the diode
-node large_drive and MP2's gates, which puts the large path's pole near 1 MHz. Dropout at tt reads
+large-state oscillation). The mirror is now 4 units and an rppd (XRF) sits between the diode node
+large_drive and MP2's gates: 30 kOhm at first, with the large path's pole near 1 MHz, now 60 kOhm
+(see the note on the gate resistor's ringing). Dropout at tt reads
 263 mV at 20 mA after the change (dropout bench, schematic); the ss_cold figure, where the row
 applies, comes from the sign-off run.
 

@@ -12,3 +12,6 @@ large path's pole near 1 MHz. Swept at tt: 300 kOhm was stable but let VOUT reac
 oscillated. With 30 kOhm the short step study read 46 mV on the 1 to 20 mA edge and 72 mV on the way
 back. The pole of the large path is thus neither well below nor well above the crossover, which is
 the compromise that DR6 warned about; the stability bench at every corner must show whether it holds.
+
+XRF was later raised to 60 kOhm (pole near 0.5 MHz), because at 30 kOhm VOUT rang near 10 MHz after a
+step from no load with an ideal sink; see the note on the gate resistor's ringing.

@@ -76,3 +76,7 @@ gate resistor and MP1 has been cut back: 1.0175 V at ss_cold after a peak of 1.3
 bench before the wire load was cut to 5 fF). A stronger kick (a 26 kOhm resistor and an 8 um copy
 pair) brought ss_cold to 172 mV in a scratch deck and was not taken. The release recovery grew by
 0.04 to 0.05 us and stays on the pending list.
+
+The figures above were read with the compliant load sink on the settled edges. The bench now runs
+those edges with an ideal current sink, which showed VOUT ringing near 10 MHz at ss, VIN 3.3 V,
+-40 C; MP2's gate resistor is now 60 kOhm (see the note on the gate resistor's ringing).
