@@ -15,8 +15,9 @@ set folder $env(SIGNOFF_DIR)
 
 # Largest deviation on a 1 us edge from CURRENT to 20 mA of an ideal sink, at VIN SUPPLY (a value or
 # {vdd}). The load is held from 20 us after start-up, and the state at 500 us is carried as initial
-# conditions into the run of the edge, whose time step is at most 2 ns: the pass gates can ring at
-# 10 MHz, and a 10 ns step read half the deviation of a 2 ns one at ss, 3.3 V and -40 C.
+# conditions into the run of the edge, whose time step is at most 2 ns, because the pass gates rang
+# near 10 MHz at ss, 3.3 V and -40 C while MP2's gate resistor was 30 kOhm (a 10 ns step read 313.0 mV
+# there, 2 ns 311.5 mV).
 proc settled_edge {name current supply} {
     global env folder root
     set head [ngspice::load_step_deck "lovar load step from a settled load" \

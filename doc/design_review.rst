@@ -297,7 +297,7 @@ It did not run the stability bench, the other load edges or the assist's own mis
      - The diode is fed from a quarter of the master unit and the dead band is one unit, a ratio of
        four at every corner
      - startup, iq, accuracy and psrr at every corner
-     - VOUT after enable 1.2001, 1.1993 and 1.2009 V, as before the assist (CI run of 06617c9,
+     - VOUT after enable 1.2001, 1.1993 and 1.2009 V, as before the assist (CI run of ec1b9b1,
        extracted)
    * - DR37
      - With a true dead band the 0 to 20 mA edge from no load keeps only 9 to 12 mV to the 200 mV
@@ -305,8 +305,8 @@ It did not run the stability bench, the other load edges or the assist's own mis
      - moderate
      - Not changed further; a stronger kick gave 11 mV more at ss_cold in a scratch deck
      - loadstep at every corner; the corner crossings
-     - 163, 177 and 167 mV at tt, ss_cold and ff_hot (CI run of 06617c9, extracted); 137 to 190 mV
-       at the crossings (schematic)
+     - 157.7, 136.1 and 171.0 mV at tt, ss_cold and ff_hot, edges of an ideal sink, with MP2's gate
+       resistor at 60 kOhm (CI run of ec1b9b1, extracted); 132 to 191 mV at the crossings (schematic)
    * - DR38
      - ss_cold, 100 ns edges: peaks of 1.382 V on 0 to 20 mA and 1.640 V on 20 to 0 mA against the
        plan's 1.32 V, because the assist gives 12 to 17 uA, not the plan's 0.28 mA, and MP2 turns off
@@ -320,7 +320,7 @@ It did not run the stability bench, the other load edges or the assist's own mis
      - minor
      - The branch from VOUT was removed with DR36
      - iq row
-     - 17.6 uA at tt against 17.1 uA before (CI run of 06617c9)
+     - 17.6 uA at tt against 17.1 uA before (CI run of ec1b9b1)
    * - DR40
      - The assist's devices sit in xdynamic, which is instantiated before xpass and xdivider, so the
        fixed-seed mismatch draws of those two cells change
@@ -329,8 +329,8 @@ It did not run the stability bench, the other load edges or the assist's own mis
        cells keep their draws; inside lovar_dynamic_bias the new draws put accuracy sample 4 at
        1.18146 V against 1.182 V
      - trim (30 samples), accuracy and handover mismatch rows
-     - lowest accuracy sample 1.1847 V, trimmed 1.1978 to 1.2020 V, ratio 1.55 to 1.71 (CI run of
-       06617c9)
+     - lowest accuracy sample 1.1863 V, trimmed 1.1977 to 1.2021 V, ratio 1.54 to 1.69 (CI run of
+       ec1b9b1, whose second gate resistor moved the draws again)
    * - DR41
      - ss, 3.3 V, -40 C, ideal 20 mA sink: VOUT rang near 10 MHz after a step from no load
      - serious

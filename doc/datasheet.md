@@ -7,7 +7,7 @@ into a small PMOS (MP1, 320 um) for light loads and an array of the same unit fi
 which a load-current comparator with hysteresis switches in above about 1.9 mA and parks below about
 1.2 mA.
 
-The figures below come from one run of the project's CI on a clean clone of commit 06617c9 (`.ci/run`,
+The figures below come from one run of the project's CI on a clean clone of commit ec1b9b1 (`.ci/run`,
 which runs `make sim` and `make test`, on 2026-12-26), at tt (VIN 2.5 V, 27 C), ss_cold (1.8 V, -40 C) and ff_hot
 (3.3 V, 105 C), with lovar_ea and lovar_pass simulated from their extracted layouts (capacitance only)
 and the other cells from their schematics. Rows marked missed do not meet the
@@ -39,7 +39,7 @@ LOVAR specification yet and are listed with their figures in signoff/pending.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| VOUT after enable | 1 mA, middle code | 1.2001 V | 1.1993 V | 1.2010 V | 1.182 to 1.218 V |
+| VOUT after enable | 1 mA, middle code | 1.2001 V | 1.1993 V | 1.2009 V | 1.182 to 1.218 V |
 | VOUT after trim | 27 C, 2.5 V, 1 mA, 30 mismatch samples at tt | 1.1977 to 1.2021 V | | | 1.196 to 1.204 V |
 | VOUT before trim | middle code, same 30 samples | 1.1720 to 1.2310 V | | | reported |
 | VOUT after trim, over supply, temperature and load | 1.8 to 3.3 V, -40 to 105 C, 0 to 20 mA | 1.1968 to 1.2081 V | 1.1979 to 1.2053 V | 1.1949 V to above 1.218 V at no load (missed); the no-load reading was taken with the load sink leaking at 105 C | 1.182 to 1.218 V |

@@ -133,7 +133,7 @@ largest deviation, and must be at most 25% at every corner.
 | ff_hot, 3.3 V, 105 C | 171.6 | 165.8 | 3.5 | met |
 
 These figures come from the same runs of the model bench (extracted lovar_ea and lovar_pass, the other
-cells from their schematics). The model has no slew assist: the assist of lovar_slew_assist is idle in
+cells from their schematics); the clean-clone CI run of commit ec1b9b1 read the same three. The model has no slew assist: the assist of lovar_slew_assist is idle in
 the block simulations, which hold VOUT, and the model bench's stimulus is the load-step bench's sequence
 alone, not its edges of an ideal sink from loads held since start-up. The largest deviation of the
 transistors is the dip on the 0 to 20 mA edge at every corner (doc/model_step.png shows tt, plotted by
