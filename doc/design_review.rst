@@ -25,8 +25,9 @@ listed in the README. A corner that has not been run is said to be open.
        (pass bench); comparator decision about 42 ns; the large path has a 60 kOhm gate resistor
        (DR6, DR41) so its release is slower than the 50 V/us of the plan
      - loadstep (t_handover_ns, dev_max_mv) at every corner; pass.i_small_max_ma at ss_cold
-     - MP1's ceiling met; release slew 2 V/us at tt, below the plan's 50 V/us, kept in
-       signoff/pending; corners open
+     - MP1's ceiling met; release slew of gate_large 3.0, 3.5 and 2.0 V/us at tt, ss_cold and
+       ff_hot (pass bench, CI run of ec1b9b1); the plan dropped its 50 V/us budget, and the step
+       row at every corner judges the release
    * - DR2
      - Switch-in is a step in pass current at ss_cold, 0.9 mA
      - serious
