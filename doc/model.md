@@ -91,9 +91,9 @@ both blocks on the node.
 The parameters below come from the model bench at each corner (`signoff sim signoff/lovar.toml model
 --corner CORNER --samples 0`), with lovar_ea and lovar_pass simulated from their extracted layouts and
 the other cells from their schematics. They were read from the parameter files of the bench's runs of
-2026-12-26 at each corner, with the 60 kOhm gate resistor of MP2 (outside the project, under
-/work/runs/model_*). The runs of the CI keep their own parameter files in their run folders. VOUT per code is 0.6 V over the divider ratio. g_m and I_su
-are read where the pass carries 1 mA.
+2026-12-26 at each corner, with the 60 kOhm gate resistor of MP2 (run folders outside the project).
+The runs of the CI keep their own parameter files in their run folders. VOUT per code is 0.6 V over
+the divider ratio. g_m and I_su are read where the pass carries 1 mA.
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -133,9 +133,9 @@ largest deviation, and must be at most 25% at every corner.
 | ff_hot, 3.3 V, 105 C | 171.6 | 165.8 | 3.5 | met |
 
 These figures come from the same runs of the model bench (extracted lovar_ea and lovar_pass, the other
-cells from their schematics); the clean-clone CI run of commit ec1b9b1 read the same three. The model has no slew assist: the assist of lovar_slew_assist is idle in
-the block simulations, which hold VOUT, and the model bench's stimulus is the load-step bench's sequence
-alone, not its edges of an ideal sink from loads held since start-up. The largest deviation of the
+cells from their schematics); the clean-clone CI run of commit ec1b9b1 read the same three. The model
+has no slew assist: the assist of lovar_slew_assist is idle in the block simulations, which hold VOUT,
+and the model bench's stimulus is the load-step bench's sequence alone, not its edges of an ideal sink from loads held since start-up. The largest deviation of the
 transistors is the dip on the 0 to 20 mA edge at every corner (doc/model_step.png shows tt, plotted by
 `tclsh model/plot.tcl RUN_FOLDER doc/model_step.png` from the tt run's folder). During the first 0.4 us
 of that edge the transistors ring between about 1.04 and 1.12 V, faster than the model follows.
