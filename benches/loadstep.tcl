@@ -20,10 +20,8 @@ set folder $env(SIGNOFF_DIR)
 # there, 2 ns 311.5 mV).
 proc settled_edge {name current supply} {
     global env folder root
-    set head [ngspice::load_step_deck "lovar load step from a settled load" \
-        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]
-    set head [string map [list "pwl(0 0 1u {vdd})" "pwl(0 0 1u $supply)"] $head]
-    set settle $head
+    set settle [ngspice::load_step_deck "lovar load step from a settled load" \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $supply]
     append settle "isink VOUT 0 pwl(0 0 20u 0 21u $current)
 
 .control
@@ -37,8 +35,8 @@ write ${name}_settled.raw
     set raw [file join $folder ${name}_settled.raw]
     set state [settled::conditions $raw {^(vin|dvdd|en_pulse|xpins\..*)$}]
     file delete $raw
-    set step [string map [list "pwl(0 0 1u $supply)" $supply "pwl(0 0 1u {dvdd})" {{dvdd}} \
-        "pwl(0 0 2u 0 2.01u {dvdd})" {{dvdd}}] $head]
+    set step [ngspice::load_step_deck "lovar load step from a settled load" \
+        $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root $supply 1]
     append step "isink VOUT 0 pwl(0 $current 2u $current 3u 20m 22u 20m)
 $state
 
@@ -115,7 +113,7 @@ foreach name $names deviation $deviations {
 # specification's load, each in runs of its own, because the boost filter still holds charge from the
 # loads of the sequence above. The 0 to 20 mA edge is also run at VIN 3.3 V with the corner's
 # transistors and temperature; where the corner's supply is 3.3 V already, that run is the first one.
-set edge_runs {0to20_settled 0 {vdd} 1to20_settled 1m {vdd}}
+set edge_runs {0to20_settled 0 {{vdd}} 1to20_settled 1m {{vdd}}}
 if {$env(SIGNOFF_VDD) != 3.3} {
     lappend edge_runs 0to20_settled_high_supply 0 3.3
 }

@@ -26,15 +26,26 @@ proc ngspice::head {title header netlist root args} {
     join [concat $lines $args] \n
 }
 
-# Head of a load-step deck: the regulator at the middle code, VIN and DVDD ramped in 1 us, EN raised at
-# 2 us, and the load's 100 pF; the caller adds the load sink and the control lines
-proc ngspice::load_step_deck {title header netlist root} {
+# Head of a load-step deck: the regulator at the middle code, VIN (SUPPLY, a value or {vdd}) and DVDD
+# ramped in 1 us, EN raised at 2 us, and the load's 100 pF; the caller adds the load sink and the
+# control lines. With STEADY, VIN, DVDD and EN are held at their final levels from time 0, for a run
+# that goes on from a settled state given as initial conditions.
+proc ngspice::load_step_deck {title header netlist root {supply {{vdd}}} {steady 0}} {
     set deck [head $title $header $netlist $root ".param code=16" ".options method=trap trtol=1 reltol=1e-4"]
-    append deck {
-vin VIN 0 pwl(0 0 1u {vdd})
+    if {$steady} {
+        append deck "
+vin VIN 0 $supply
+vdvdd DVDD 0 {dvdd}
+ven en_pulse 0 {dvdd}
+"
+    } else {
+        append deck "
+vin VIN 0 pwl(0 0 1u $supply)
 vdvdd DVDD 0 pwl(0 0 1u {dvdd})
 ven en_pulse 0 pwl(0 0 2u 0 2.01u {dvdd})
-xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
+"
+    }
+    append deck {xpins VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 en_pulse pins
 xdut VIN 0 VOUT VREF DVDD EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lovar
 cl VOUT 0 100p
 }
